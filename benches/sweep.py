@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""restref stepped sweeps"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from restref_measure import MeasureError, NotSettled  # noqa: E402
+from restref_measure.figures import box_tc_ppm, emit, line_pct_per_v  # noqa: E402
+from restref_measure.state import node_voltages, trace  # noqa: E402
+
+OPTIONS = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-18 reltol=1e-4 method=gear interp"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
+DRIVEN = ("vdd", "fin")
+# 10 C and about 0.4 V apart, so that a corner's sweep fits in CI
+TEMPERATURES = [10.0 * step for step in range(8)]
+SUPPLIES = [1.6, 1.8, 2.2, 2.6, 3.0, 3.3]
+RAMP = 10e-6
+
+# sleep settles on the 0.1 pF load, FAST on the ninefold stack
+STEP_SECONDS = {"sleep": 0.03, "fast": 0.01}
+POWER_UP_SECONDS = {"sleep": 0.15, "fast": 0.03}
+QUIET_VOLTS = 50e-6
+MORE_STEPS = 4
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+class Chain:
+    """Transients that each start from the last one's final node voltages."""
+
+    def __init__(self, folder, mode):
+        self.folder = pathlib.Path(folder)
+        self.mode = mode
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.runs = 0
+
+    def deck(self, name, temperature, supply_from, supply_to, seconds, state):
+        header = re.sub(r"(?m)^\.temp .*$", f".temp {temperature:g}", self.header)
+        fast_from, fast_to = (supply_from, supply_to) if self.mode == "fast" else (0.0, 0.0)
+        lines = [f"* restref {name}", header, f'.include "{self.netlist}"', f'.include "{ROOT}/spice/restref.sp"', OPTIONS,
+                 f"vdd vdd 0 pwl(0 {supply_from:g} {RAMP:g} {supply_to:g})",
+                 f"vfast fin 0 pwl(0 {fast_from:g} {RAMP:g} {fast_to:g})",
+                 "rfast fin fast 10k",
+                 "xdut vdd 0 fast vref restref",
+                 "xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u"]
+        # hold every node at the last state for the first operating point
+        # Without uic, so that the devices' inner nodes are solved rather than set to zero.
+        if state:
+            lines += [f".ic v({node})={volts:.9g}" for node, volts in state.items()]
+        lines += [f".tran {seconds / 30:g} {seconds:g}",
+                  ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, temperature, supply_from, supply_to, seconds, state=None):
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state))
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or ERRORS.search(text):
+            found = ERRORS.search(text)
+            raise MeasureError(f"ngspice failed in {deck}: {found[0] if found else f'exit code {done.returncode}'}")
+        return self.folder / f"{name}.raw"
+
+    def settle(self, name, temperature, supply_from, supply_to, seconds, state=None):
+        """Run until VREF moves less than QUIET_VOLTS over the last third; return (vref, state)."""
+        for attempt in range(MORE_STEPS + 1):
+            raw = self.run(f"{name}_{attempt}", temperature, supply_from, supply_to, seconds, state)
+            time, vref = trace(raw, "v(vref)")
+            state = node_voltages(raw, skip=DRIVEN)
+            tail = vref[time >= time[-1] * 2 / 3]
+            if tail.max() - tail.min() < QUIET_VOLTS:
+                return vref[-1], state
+            supply_from = supply_to
+            seconds = STEP_SECONDS[self.mode]
+        raise NotSettled(f"{name}: VREF still moves {1e3 * (tail.max() - tail.min()):.3f} mV over the last third after "
+                         f"{MORE_STEPS + 1} runs")
+
+
+def walk(chain, label, points, start, value_of):
+    """Settle at each point, stepping outward from start both ways."""
+    temperature, _, supply = value_of(start, start)
+    vref, state = chain.settle(f"{label}_start", temperature, 0.0, supply, POWER_UP_SECONDS[chain.mode])
+    progress(f"{label}: {start:g} start, VREF = {vref:.6f} V")
+    results = {}
+    for side in ([point for point in points if point >= start], [point for point in reversed(points) if point < start]):
+        previous, here = start, state
+        for point in side:
+            results[point], here = chain.settle(f"{label}_{point:g}", *value_of(previous, point), STEP_SECONDS[chain.mode], here)
+            progress(f"{label}: {point:g}, VREF = {results[point]:.6f} V")
+            previous = point
+    keys = sorted(results)
+    return keys, [results[key] for key in keys]
+
+
+def both_modes(folder, label, points, start, value_of):
+    """Walk sleep and FAST side by side, one ngspice run each at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        walks = {mode: pool.submit(walk, Chain(folder, mode), f"{label}_{mode}", points, start, value_of)
+                 for mode in ("sleep", "fast")}
+        return {mode: job.result() for mode, job in walks.items()}
+
+
+def tc(folder, corner_temperature, supply):
+    walks = both_modes(folder, "tc", TEMPERATURES, corner_temperature, lambda previous, point: (point, supply, supply))
+    for mode, (temperatures, vref) in walks.items():
+        emit(f"{mode}_ppm", box_tc_ppm(temperatures, vref))
+
+
+def line(folder, temperature, corner_supply):
+    walks = both_modes(folder, "line", SUPPLIES, corner_supply, lambda previous, point: (temperature, previous, point))
+    for mode, (supplies, vref) in walks.items():
+        emit(f"{mode}_pct_per_v", line_pct_per_v(supplies, vref, nominal=1.8))
+
+
+def psrr(folder, temperature, supply):
+    chain = Chain(folder, "sleep")
+    step = -0.1 if supply > 3.2 else 0.1
+    vref, state = chain.settle("psrr_start", temperature, 0.0, supply, POWER_UP_SECONDS["sleep"])
+    stepped, _ = chain.settle("psrr_step", temperature, supply, supply + step, STEP_SECONDS["sleep"], state)
+    progress(f"psrr: VREF {vref:.6f} V at {supply:g} V, {stepped:.6f} V at {supply + step:g} V")
+    gain = abs(stepped - vref) / abs(step)
+    if gain == 0.0:
+        raise MeasureError("VREF did not move at all, so the supply step never reached the circuit")
+    emit("dc_db", 20.0 * math.log10(gain))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweep", choices=("tc", "line", "psrr"))
+    arguments = parser.parse_args()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    try:
+        {"tc": tc, "line": line, "psrr": psrr}[arguments.sweep](folder, temperature, supply)
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"sweep {arguments.sweep} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,20 @@
+* restref vref: sleep-mode power-up
+.include ../spice/restref.sp
+.option gmin=1e-18 abstol=1e-17 chgtol=1e-18 reltol=1e-4 method=gear
+
+* supply ramp, FAST held low
+vdd vdd 0 pwl(0 0 10u {vdd})
+vfast fin 0 0
+rfast fin fast 10k
+
+xdut vdd 0 fast vref restref
+xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
+
+* long enough for the settled check at the slowest corner
+.tran 1m 250m
+.control
+save v(vref) i(vdd)
+run
+write vref.raw
+.endc
+.end

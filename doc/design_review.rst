@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan of restref was reviewed before any circuit was drawn, and a second reading of the
+plan added four cases (S1 to S4). Each finding below has its failing case, its severity, the fix
+taken or the reason for none, and the run or test that covers it now. Where the covering part is
+not built yet, the row names it and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The kit's overlap tunnelling does not follow I = K·V·(V − Vfb). Its log-slope is 1.10 at
+       ΔVBE and 0.68 at 170 mV, so a stack of narrow devices sized by the law would be strongly
+       super-PTAT.
+     - high
+     - The stack is twelve copies of ML's 520 um unit at ML's current density, so each drops
+       the core's ΔVBE whatever the law.
+     - ``make fit`` (law error 8.5 to 9.1 %); tc bench
+   * - R2
+     - The oxide corner scales the tunnelling current by 0.243 (ss) and 4.11 (ff). VBE3 moves by
+       VT·ln of that, a PTAT term of about ±100 ppm/C that nothing in the architecture cancels.
+     - high
+     - None in this architecture. The row is measured at every corner and a miss is listed with
+       its figure.
+     - tc bench at every corner; ``make fit``
+   * - R3
+     - The zero-TC Vref lies near 1.0 V, below the first plan's main-function windows.
+     - medium
+     - Windows of 0.95 to 1.15 V (typical) and 0.90 to 1.20 V (every corner).
+     - vref bench
+   * - R4
+     - Each leakage unit is its own RC, with τ = 1.1 ms (tt, 27 C), 5.5 ms (ss, 0 C) and
+       0.21 ms (ff, 70 C). A FAST power-up cannot reach 1 % in 2 ms unless VREF and every stack
+       node start close to their final values.
+     - high
+     - Extra capacitance on VREF is kept small. A preset of the stack nodes is not built yet.
+     - startup bench at every corner
+   * - R5
+     - Without Q1 and Q2 banks the base current share at C1 changes between modes.
+     - high
+     - Q1 and Q2 have ×8 banks, so every current density is the same in both modes.
+     - mode bench, which prints the base current share in both modes
+   * - R6
+     - At 3.3 V Q2's VCB of about 2.4 V gives weak avalanche and a line sensitivity of several
+       %/V.
+     - high
+     - N1 and N2, equal sg13_hv NMOS devices at equal current, hold Q2's VCB near zero.
+     - line bench at every corner, both modes
+   * - R7
+     - Each npn13G2 collector leaks 0.33 pA to the substrate at 70 C, so 192 unbalanced Q2
+       collectors lose 63 pA.
+     - high
+     - C1 carries 168 dummies beside Q1's 24 units, VREF carries 48, and each bank has its own
+       dummies of the same Nx, because the leakage does not scale with Nx (×6.6 at 27 C and ×5.0
+       at 70 C for Nx = 8).
+     - tc bench at fast_hot; mode bench at fast_hot
+   * - R8
+     - A thin-oxide re-arm device across VDD would see up to 3.3 V.
+     - high
+     - The start-up uses sg13_hv devices only. Its re-arm is an off sg13_hv PMOS.
+     - startup bench (``oxide_max_v``, limit 1.1 V); brown-out restart in the power bench
+   * - R9
+     - Leakage width dominates the area.
+     - low
+     - I = 100 pA and ρ = 1/4 give 144 units of 520 um, 75 mm in all.
+     - area from the drawn layout (not drawn yet)
+   * - R10
+     - A ΔVBE error reaches Vref about 12.5 times, so mirror and HBT matching set the spread.
+     - medium
+     - Q1/Q2 of 24/192 instances, P1 and P2 of 2400 um², P3 of 600 um².
+     - vref bench with 30 samples
+   * - R11
+     - FAST current at fast_hot is about 17 nA, so bank switches must stay under 11 kΩ.
+     - medium
+     - ML's bank switch is 10 um wide at L = 0.45 um.
+     - mode bench at fast_hot
+   * - R12
+     - The two-parameter law fits the kit to about 9 %, too loose for a model held to 3 mV.
+     - medium
+     - The model will take the stack as N·ΔVBE and use the law only for I(T) and the pole.
+     - model bench (not built yet)
+   * - R13
+     - ngspice's default gmin of 1e-12 corrupts picoampere HBT currents, and its default abstol
+       of 1e-12 A does the same.
+     - high
+     - Every deck and the configuration's options set gmin = 1e-18 and abstol = 1e-17.
+     - every bench; ``tests/test_decks.py`` refuses a deck without them
+   * - R14
+     - The sg13_hv models stop at L = 10 um.
+     - low
+     - Each 40 um mirror device is four 10 um devices in series.
+     - the netlists; line bench
+   * - R15
+     - The stack's n-wells sit 0.3 to 1.0 V above the substrate, and no model or extraction has
+       their diode.
+     - high
+     - None in the simulated design yet. A run with a stand-in well diode is not built yet.
+     - not built yet (listed)
+   * - S1
+     - The stack wells cover about 28,000 um². At even 1 % of the npn13G2's leakage density
+       they would lose 1.5 pA at 70 C and pull VREF down by about 14 mV, which sign-off cannot
+       see.
+     - high
+     - Same as R15: a well diode with drawn area and capacitance in every netlist is not built
+       yet.
+     - not built yet (listed)
+   * - S2
+     - Settling measured against a run's own last sample can pass on a VREF that has not
+       settled when the run is short.
+     - high
+     - Every settling time is refused unless VREF moves less than 0.1 % over the last third of
+       the run, and each sweep point must move less than 20 uV over the last third of its run.
+     - ``tests/test_figures.py``; vref, startup, mode and power benches; tc, line and psrr
+       sweeps
+   * - S3
+     - With three-unit bank strings and one switch each, shared n-wells would short the strings
+       to the stack, so the banks could not switch off.
+     - high
+     - Every one of the twelve stack positions has its own bank of eight units and its own
+       switch at the bank's gate, so each unit shares its well with its bank only.
+     - the netlists; mode bench
+   * - S4
+     - Q2's off bank with its base on C1 still conducts through its emitter junctions and steals
+       Q1's current in sleep.
+     - high
+     - The Q2 bank's bases are switched to C1 in FAST and pulled to VSS in sleep, and its
+       collectors are switched too.
+     - mode bench, which prints the base current share in both modes

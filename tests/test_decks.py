@@ -1,0 +1,42 @@
+"""Deck options"""
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from restref_measure import MeasureError  # noqa: E402
+from restref_measure.decks import check_options  # noqa: E402
+
+DECKS = sorted((ROOT / "benches").glob("*.sp"))
+
+
+def test_benches_found():
+    assert len(DECKS) >= 4
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=[deck.name for deck in DECKS])
+def test_bench_sets_gmin_and_abstol(deck):
+    check_options(deck.read_text(), deck.name)
+
+
+def test_sweep_options():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import sweep
+
+    check_options(sweep.OPTIONS, "sweep.py")
+
+
+def test_configuration_options():
+    text = (ROOT / "signoff" / "restref.toml").read_text()
+    options = next(line for line in text.splitlines() if line.startswith("options"))
+    check_options(".option " + options.split("=", 1)[1].strip().strip('"'), "restref.toml")
+
+
+@pytest.mark.parametrize("case, message", [("deck_default_gmin.sp", "no gmin"), ("deck_loose_abstol.sp", "abstol = 1e-12")])
+def test_deck_without_limits_is_refused(case, message):
+    with pytest.raises(MeasureError, match=message):
+        check_options((ROOT / "tests" / "cases" / case).read_text(), case)
