@@ -54,18 +54,13 @@ xb11 b11 s10 restref_stack_bank
 xb12 b12 s11 restref_stack_bank
 
 * Q3 as a diode
+* one unit, the highest density on offer, because VBE3 must fall as slowly as possible against the PTAT stack
 * self-heating off, as in the arrays
 xq3a s0 s0 vss vss npn13G2 Nx=1 selft=0
-xq3b s0 s0 vss vss npn13G2 Nx=1 selft=0
-xq3c s0 s0 vss vss npn13G2 Nx=1 selft=0
-xq3d s0 s0 vss vss npn13G2 Nx=1 selft=0
 
 * Q3 bank
 xsq3 s0 fasth q3b vss sg13_hv_nmos w=2u l=0.45u
-xq3e q3b q3b vss vss npn13G2 Nx=8 selft=0
-xq3f q3b q3b vss vss npn13G2 Nx=8 selft=0
-xq3g q3b q3b vss vss npn13G2 Nx=8 selft=0
-xq3h q3b q3b vss vss npn13G2 Nx=8 selft=0
+xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0
 
 * collector junction balance on VREF
 * a quarter of Q2's junctions, so P3 copies the collector current without X's leakage
