@@ -45,16 +45,19 @@ def vref(folder):
 def power(folder):
     traces = read_traces(folder / "power.raw", ["v(vref)", "i(vdd)", "v(vdd)"])
     time, volts, current, supply = traces["time"], traces["v(vref)"], traces["i(vdd)"], traces["v(vdd)"]
+    settling_time(time, volts, 0.0)
+    emit("sleep_nw", -1e9 * average(time, current * supply, time[-1] - 0.1, time[-1]))
 
-    # settled before the dip
+
+def brownout(folder):
+    traces = read_traces(folder / "brownout.raw", ["v(vref)"])
+    time, volts = traces["time"], traces["v(vref)"]
+
+    # settled before the dip, then again after it
     early_time, early_volts = before(time, volts, BROWN_OUT)
     settling_time(early_time, early_volts, 0.0)
-    watts = -average(time, current * supply, BROWN_OUT - 0.1, BROWN_OUT)
-    emit("sleep_nw", 1e9 * watts)
-
-    # restart after the dip
     settling_time(time, volts, BROWN_OUT)
-    emit("brownout_mv", 1e3 * (volts[-1] - early_volts[-1]))
+    emit("restart_mv", 1e3 * (volts[-1] - early_volts[-1]))
 
 
 def startup(folder):
@@ -101,11 +104,11 @@ def mode(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("vref", "power", "startup", "mode"))
+    parser.add_argument("bench", choices=("vref", "power", "brownout", "startup", "mode"))
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        {"vref": vref, "power": power, "startup": startup, "mode": mode}[arguments.bench](folder)
+        {"vref": vref, "power": power, "brownout": brownout, "startup": startup, "mode": mode}[arguments.bench](folder)
     except MeasureError as error:
         print(f"{arguments.bench} figures failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -40,7 +40,8 @@ not built yet, the row names it and the part stands in ``signoff/pending``.
        0.21 ms (ff, 70 C). A FAST power-up cannot reach 1 % in 2 ms unless VREF and every stack
        node start close to their final values.
      - high
-     - Extra capacitance on VREF is kept small. A preset of the stack nodes is not built yet.
+     - Extra capacitance on VREF is kept small and the start-up kicks gently. A preset of the
+       stack nodes is not built yet.
      - startup bench at every corner
    * - R5
      - Without Q1 and Q2 banks the base current share at C1 changes between modes.
@@ -60,12 +61,12 @@ not built yet, the row names it and the part stands in ``signoff/pending``.
      - C1 carries 168 dummies beside Q1's 24 units, VREF carries 48, and each bank has its own
        dummies of the same Nx, because the leakage does not scale with Nx (×6.6 at 27 C and ×5.0
        at 70 C for Nx = 8).
-     - tc bench at fast_hot; mode bench at fast_hot
+     - tc bench at fast_hot, in 10 C steps; mode bench at fast_hot
    * - R8
      - A thin-oxide re-arm device across VDD would see up to 3.3 V.
      - high
      - The start-up uses sg13_hv devices only. Its re-arm is an off sg13_hv PMOS.
-     - startup bench (``oxide_max_v``, limit 1.1 V); brown-out restart in the power bench
+     - startup bench (``oxide_max_v``, limit 1.1 V); brownout bench (``restart_mv``, 1 mV)
    * - R9
      - Leakage width dominates the area.
      - low
@@ -116,8 +117,8 @@ not built yet, the row names it and the part stands in ``signoff/pending``.
        settled when the run is short.
      - high
      - Every settling time is refused unless VREF moves less than 0.1 % over the last third of
-       the run, and each sweep point must move less than 20 uV over the last third of its run.
-     - ``tests/test_figures.py``; vref, startup, mode and power benches; tc, line and psrr
+       the run, and each sweep point must move less than 0.3 mV over the last third of its run.
+     - ``tests/test_figures.py``; vref, power, brownout, startup and mode benches; tc, line and psrr
        sweeps
    * - S3
      - With three-unit bank strings and one switch each, shared n-wells would short the strings
