@@ -16,7 +16,7 @@ from restref_measure.figures import average, emit, settling_time, worst  # noqa:
 from restref_measure.rawfile import read_traces  # noqa: E402
 
 BROWN_OUT = 0.250
-MODE_EDGE = 0.250
+MODE_EDGE = 0.150
 UNIT_COUNTS = {"q1": 24, "q2": 192}
 
 
