@@ -5,9 +5,14 @@ SIGNOFF ?= signoff
 CONFIG = signoff/restref.toml
 export PDK = ihp-sg13g2
 
-.PHONY: all fit netlists check-netlists test typical bench signoff check clean
+.PHONY: all install fit netlists check-netlists test typical bench signoff check clean
 
 all: netlists test typical
+
+# Python packages, pinned
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+	    numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 spicelib==1.6.4
 
 # device characterisation
 fit:
@@ -21,11 +26,11 @@ check-netlists:
 	$(PYTHON) scripts/gen_arrays.py build/restref_arrays.sp
 	cmp build/restref_arrays.sp spice/restref_arrays.sp
 
-test: check-netlists
+test: install check-netlists
 	$(PYTHON) -m pytest -q tests
 
 # main job: Vref, power and TC at the typical corner
-typical: netlists
+typical: install netlists
 	$(SIGNOFF) sim $(CONFIG) vref --corner typical --samples 0
 	$(SIGNOFF) sim $(CONFIG) power --corner typical
 	$(SIGNOFF) sim $(CONFIG) tc --corner typical
