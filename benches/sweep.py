@@ -8,6 +8,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -40,9 +41,10 @@ def progress(text):
 class Chain:
     """Transients that each start from the last one's final node voltages."""
 
-    def __init__(self, folder, mode):
+    def __init__(self, folder, mode, stop=None):
         self.folder = pathlib.Path(folder)
         self.mode = mode
+        self.stop = stop or threading.Event()
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.runs = 0
@@ -65,6 +67,8 @@ class Chain:
         return "\n".join(lines) + "\n"
 
     def run(self, name, temperature, supply_from, supply_to, seconds, state=None):
+        if self.stop.is_set():
+            raise MeasureError(f"{name}: not run, because the other mode's walk failed")
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
@@ -110,9 +114,18 @@ def walk(chain, label, points, start, value_of):
 
 def both_modes(folder, label, points, start, value_of):
     """Walk sleep and FAST side by side, one ngspice run each at a time."""
+    stop = threading.Event()
+
+    # stop the other walk once one fails, since the run has no figures then
+    def guarded(mode):
+        try:
+            return walk(Chain(folder, mode, stop), f"{label}_{mode}", points, start, value_of)
+        except Exception:
+            stop.set()
+            raise
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        walks = {mode: pool.submit(walk, Chain(folder, mode), f"{label}_{mode}", points, start, value_of)
-                 for mode in ("sleep", "fast")}
+        walks = {mode: pool.submit(guarded, mode) for mode in ("sleep", "fast")}
         return {mode: job.result() for mode, job in walks.items()}
 
 
