@@ -15,8 +15,8 @@ from restref_measure import MeasureError  # noqa: E402
 from restref_measure.figures import average, emit, settling_time, worst  # noqa: E402
 from restref_measure.rawfile import read_traces  # noqa: E402
 
-BROWN_OUT = 0.250
-MODE_EDGE = 0.150
+BROWN_OUT = 0.120
+MODE_EDGE = 0.120
 UNIT_COUNTS = {"q1": 24, "q2": 192}
 
 

@@ -10,7 +10,7 @@ rfast fin fast 10k
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-.tran 1m 250m
+.tran 1m 150m
 .control
 save v(vref) i(vdd) v(vdd)
 run

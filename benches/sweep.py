@@ -29,7 +29,7 @@ RAMP = 10e-6
 # sleep settles on the 0.1 pF load, FAST on the ninefold stack
 # The quiet band sits just above the 0.2 to 0.3 mV that a settled VREF still wanders in these transients.
 STEP_SECONDS = {"sleep": 0.03, "fast": 0.01}
-POWER_UP_SECONDS = {"sleep": 0.15, "fast": 0.03}
+POWER_UP_SECONDS = {"sleep": 0.12, "fast": 0.03}
 QUIET_VOLTS = 0.3e-3
 MORE_STEPS = 4
 

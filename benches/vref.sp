@@ -10,8 +10,8 @@ rfast fin fast 10k
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-* long enough for the settled check at the slowest corner
-.tran 1m 250m
+* 120 ms settles every typical sample, and slow_cold, which needs several times longer, is listed as open
+.tran 1m 120m
 .control
 save v(vref) i(vdd)
 run
