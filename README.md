@@ -52,7 +52,7 @@ Two commands do all the set-up and work on a fresh machine:
 | main job: Vref, sleep power and TC at the typical corner | `make typical` |
 | tests, then the whole sign-off run, then the pending list | `make check` |
 
-Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib). CI runs `bash .ci/run`, which checks for the tools and calls `make check`. The whole run takes more than an hour on 8 cores, most of it in the 30 mismatch samples of the vref bench.
+Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib). CI runs `bash .ci/run`, which checks for the tools and calls `make check`. The whole run takes about an hour on 8 cores, most of it in the 30 mismatch samples of the vref bench.
 
 ## Layout of the project
 
