@@ -22,6 +22,7 @@ Figures come from the schematic, simulated with the kit's junction areas and the
 |---|---|---|---|
 | Vref after sleep power-up | 1.012 V | 0.95 to 1.15 V | whole run, vref |
 | Sleep settling to 1 % | 37.8 ms | printed | whole run, vref |
+| Vref spread, 30 samples | σ/μ = 1.02 % (mean 0.998 V) | 1 %, not met | whole run, vref samples 1 to 23, and samples 24 to 30 run alone with the same decks |
 | Sleep supply power at 1.8 V | 0.385 nW | 3 nW (1 nW stretch) | sim, power |
 | VREF after a 100 us dip to 0.5 V | −0.035 mV | ±1 mV | sim, brownout |
 | FAST power-up to 1 % | 5.7 ms | 2 ms, not met | sim, startup |
