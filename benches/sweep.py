@@ -34,6 +34,10 @@ QUIET_VOLTS = 0.3e-3
 MORE_STEPS = 4
 
 
+class WalkStopped(MeasureError):
+    """A walk left off because the other mode's walk had failed."""
+
+
 def progress(text):
     print(text, file=sys.stderr, flush=True)
 
@@ -47,7 +51,6 @@ class Chain:
         self.stop = stop or threading.Event()
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        self.runs = 0
 
     def deck(self, name, temperature, supply_from, supply_to, seconds, state):
         header = re.sub(r"(?m)^\.temp .*$", f".temp {temperature:g}", self.header)
@@ -68,8 +71,7 @@ class Chain:
 
     def run(self, name, temperature, supply_from, supply_to, seconds, state=None):
         if self.stop.is_set():
-            raise MeasureError(f"{name}: not run, because the other mode's walk failed")
-        self.runs += 1
+            raise WalkStopped(f"{name}: not run, because the other mode's walk failed")
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state))
@@ -126,7 +128,12 @@ def both_modes(folder, label, points, start, value_of):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         walks = {mode: pool.submit(guarded, mode) for mode in ("sleep", "fast")}
-        return {mode: job.result() for mode, job in walks.items()}
+
+    # report the walk that failed first, not the one it stopped
+    errors = [job.exception() for job in walks.values() if job.exception()]
+    if errors:
+        raise min(errors, key=lambda error: isinstance(error, WalkStopped))
+    return {mode: job.result() for mode, job in walks.items()}
 
 
 def tc(folder, corner_temperature, supply):
