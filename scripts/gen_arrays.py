@@ -8,29 +8,7 @@ import sys
 ARRAYS = [
     ("restref_q1", "c e vss", 24, 1, ("c", "c", "e")),
     ("restref_q2", "c b e vss", 192, 1, ("c", "b", "e")),
-    ("restref_q1_bank", "c e vss", 24, 8, ("c", "c", "e")),
-    ("restref_q2_bank", "c b e vss", 192, 8, ("c", "b", "e")),
-    ("restref_c1_dummy", "n vss", 168, 1, ("n", "n", "n")),
-    ("restref_c1_dummy_bank", "n vss", 168, 8, ("n", "n", "n")),
-    ("restref_vref_dummy", "n vss", 48, 1, ("n", "n", "n")),
-    ("restref_vref_dummy_bank", "n vss", 48, 8, ("n", "n", "n")),
 ]
-
-
-# name, unit count; every leakage unit is 520 um of sg13_lv_pmos at L = 0.13 um
-LEAKAGE = [
-    ("restref_ml", 4),
-    ("restref_ml_bank", 32),
-    ("restref_stack_bank", 8),
-]
-UNIT = "sg13_lv_pmos w=520u l=0.13u ng=52"
-
-
-def leakage(name, count):
-    lines = [f".subckt {name} g s"]
-    lines += [f"xu{index} s g s s {UNIT}" for index in range(1, count + 1)]
-    lines.append(f".ends {name}")
-    return "\n".join(lines)
 
 
 def array(name, ports, count, nx, terminals):
@@ -50,11 +28,8 @@ def main():
             "* Self-heating is off: at picowatts it is nil, and its network slows every transient."]
     for entry in ARRAYS:
         text += ["", array(*entry)]
-    for entry in LEAKAGE:
-        text += ["", leakage(*entry)]
     target.write_text("\n".join(text) + "\n")
-    print(f"wrote {target}: {sum(entry[2] for entry in ARRAYS)} npn13G2 instances in {len(ARRAYS)} arrays, "
-          f"{sum(entry[1] for entry in LEAKAGE)} leakage units in {len(LEAKAGE)} arrays")
+    print(f"wrote {target}: {sum(entry[2] for entry in ARRAYS)} npn13G2 instances in {len(ARRAYS)} arrays")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 * restref core
 
 .include restref_arrays.sp
+.include restref_stack.sp
 
-.subckt restref_core vdd vss pg fasth fastl
+.subckt restref_core vdd vss pg g1 vref fasth fastl
 
 * P1, P2 mirror
 * 2400 um2 each for 1.3 mV of Vref sigma; four 10 um devices in series because the hv model stops at L = 10 um
@@ -25,28 +26,40 @@ xq1 c1 vss vss restref_q1
 xq2 x c1 e2 vss restref_q2
 
 * collector junction balance on C1
-* 168 dummies give C1 the 192 collector junctions that Q2 puts on X
-xdc1 c1 vss restref_c1_dummy
+* 168 dummies give C1 the 192 collector junctions that Q2 puts on X; m= is fine here, since their spread carries nothing
+xdc1 c1 c1 c1 vss npn13G2 Nx=1 selft=0 m=168
 
-* ML, four stack units in parallel
+* ML, four stack units
 * 520 um a unit carries 25 pA at 54 mV (tt, 27 C), so ML sets I = 100 pA
-xml e2 vss restref_ml
+* pre_layout=0 gives the overlap that the extraction gives, so schematic and layout carry the same current
+xml1 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml2 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml3 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml4 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 
 * ML bank, 32 units
-xsml e2 fasth mlb vss sg13_hv_nmos w=10u l=0.45u ng=2
-xmlb mlb vss restref_ml_bank
+* 5/10 um passes the FAST current of fast_hot within 20 uV and leaks under 0.1 % of I at 70 C when off
+xsml e2 fasth mlb vss sg13_hv_nmos w=5u l=10u
+xmlb vss mlb vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0 m=32
 
 * Q1 bank, switched as a diode
-* the switch carries 8/9 of the C1 current, so it is sized for well under 1 kOhm at 1.6 V
-xsq1 c1 fasth qb1 vss sg13_hv_nmos w=4u l=0.45u
-xq1b qb1 vss vss restref_q1_bank
-xdc1b qb1 vss restref_c1_dummy_bank
+* the switch carries 8/9 of the C1 current; its off leakage lifts QB1 until the bank takes it, so it is self-limiting
+xsq1 c1 fasth qb1 vss sg13_hv_nmos w=10u l=10u
+xq1b qb1 qb1 vss vss npn13G2 Nx=8 selft=0 m=24
+xdc1b qb1 qb1 qb1 vss npn13G2 Nx=8 selft=0 m=168
 
-* Q2 bank, collectors and bases switched
-* the base is pulled to VSS in sleep, because a bank left on C1 would take base current and steal from Q1
-xsq2c x fasth xb vss sg13_hv_nmos w=4u l=0.45u
-xsq2b c1 fasth bb vss sg13_hv_nmos w=1u l=0.45u
+* Q2 bank, collectors, bases and emitters switched
+* A drop on the collector and base switches only moves the bank's VCB or its base current, so they are long and narrow
+* to keep their off leakage out of X and C1. The base is pulled to VSS in sleep, because a bank left on C1 would take
+* base current. The emitters leave E2 in sleep, because E2's delta VBE reverse-biases them and they then take
+* picoamperes from ML at 70 C.
+xsq2c x fasth xb vss sg13_hv_nmos w=1u l=10u
+xsq2b c1 fasth bb vss sg13_hv_nmos w=1u l=10u
 xsq2p bb fastl vss vss sg13_hv_nmos w=1u l=0.45u
-xq2b xb bb e2 vss restref_q2_bank
+xsq2e e2 fasth e2b vss sg13_hv_nmos w=5u l=10u
+xq2b xb bb e2b vss npn13G2 Nx=8 selft=0 m=192
+
+* output stack
+xstack vdd vss pg vref fasth fastl restref_stack
 
 .ends restref_core

@@ -1,6 +1,6 @@
 * restref start-up
 
-.subckt restref_startup vdd vss pg vref
+.subckt restref_startup vdd vss pg g1 vref
 
 * power-up kick onto SU
 * 64 um2 of gate couples the VDD ramp onto SU, ten times its load
@@ -13,9 +13,9 @@ xrearm su vdd vdd vdd sg13_hv_pmos w=0.5u l=1u
 * kill from VREF
 xkill su vref vss vss sg13_hv_nmos w=1u l=1u
 
-* injector on PG
-* 20 um long in two devices, to limit the kick current and keep the stack from overshooting
-xinject pg su inject vss sg13_hv_nmos w=0.3u l=10u
-xinject2 inject su vss vss sg13_hv_nmos w=0.3u l=10u
+* injector into G1
+* A follower from VDD lifts G1 and so the core's own Q2 pulls PG down. Pulling PG directly drove the
+* mirrors to microamperes and VREF to VDD, and the 27 pF on PG then took tens of milliseconds to recover.
+xinject vdd su g1 vss sg13_hv_nmos w=0.3u l=10u
 
 .ends restref_startup
