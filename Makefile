@@ -5,14 +5,14 @@ SIGNOFF ?= signoff
 CONFIG = signoff/restref.toml
 export PDK = ihp-sg13g2
 
-.PHONY: all install fit netlists check-netlists test typical bench signoff check clean
+.PHONY: all install fit netlists check-netlists test typical bench signoff check clean rules
 
 all: netlists test typical
 
 # Python packages, pinned
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
-	    numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 spicelib==1.6.4
+	    numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 spicelib==1.6.4 klayout==0.30.12
 
 # device characterisation
 fit:
@@ -29,11 +29,19 @@ check-netlists:
 test: install check-netlists
 	$(PYTHON) -m pytest -q tests
 
-# main job: Vref, power and TC at the typical corner
+# main job: Vref, power and TC at the typical corner, the three benches side by side
+TYPICAL = vref power tc
 typical: install netlists
-	$(SIGNOFF) sim $(CONFIG) vref --corner typical --samples 0
-	$(SIGNOFF) sim $(CONFIG) power --corner typical
-	$(SIGNOFF) sim $(CONFIG) tc --corner typical
+	@mkdir -p build
+	@for bench in $(TYPICAL); do \
+	    echo "typical: $$bench started"; \
+	    ( $(SIGNOFF) sim $(CONFIG) $$bench --corner typical --samples 0 > build/typical_$$bench.log 2>&1; \
+	      echo $$? > build/typical_$$bench.status ) & \
+	done; wait; \
+	for bench in $(TYPICAL); do \
+	    cat build/typical_$$bench.log; \
+	    test "$$(cat build/typical_$$bench.status)" = 0 || { echo "typical: $$bench failed"; exit 1; }; \
+	done
 
 # one bench at one corner: make bench BENCH=line CORNER=slow_cold
 BENCH ?= vref
@@ -43,6 +51,11 @@ bench: netlists
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
+
+# layout rules LU.b and wide-metal spacing: make rules GDS=build/layout/restref_core.gds
+rules: install
+	@test -n "$(GDS)" || { echo "rules: set GDS=file.gds"; exit 2; }
+	$(PYTHON) layout/rules.py $(GDS) $(if $(CELL),--cell $(CELL))
 
 # the CI job
 check: test signoff

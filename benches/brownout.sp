@@ -1,18 +1,23 @@
 * restref brownout: sleep restart after a supply dip
 .include ../spice/restref.sp
-.option gmin=1e-18 abstol=1e-17 chgtol=1e-18 reltol=1e-4 method=gear
+.option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
-* supply ramp, 100 us dip to 0.5 V at 120 ms, FAST held low
-vdd vdd 0 pwl(0 0 10u {vdd} 120m {vdd} 120.01m 0.5 120.1m 0.5 120.11m {vdd})
+* dip and run length from the corner's unit time constant
+.param scale = {vdd < 1.7 ? 6 : 1}
+.param tdip = {220m * scale}
+.param tstop = {2 * tdip}
+
+* supply ramp, 100 us dip to 0.5 V, FAST held low
+vdd vdd 0 pwl(0 0 10u {vdd} {tdip} {vdd} {tdip + 10u} 0.5 {tdip + 100u} 0.5 {tdip + 110u} {vdd})
 vfast fin 0 0
 rfast fin fast 10k
 
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-.tran 1m 300m
+.tran 10u {tstop} 0 {tstop / 300}
 .control
-save v(vref)
+save v(vref) v(vdd)
 run
 write brownout.raw
 .endc

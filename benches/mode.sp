@@ -1,22 +1,29 @@
-* restref mode: sleep, then FAST
+* restref mode: FAST, then sleep, then FAST again
 .include ../spice/restref.sp
-.option gmin=1e-18 abstol=1e-17 chgtol=1e-18 reltol=1e-4 method=gear
+.option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
-* supply ramp, FAST edge of 10 ns through 10 kOhm at 120 ms
+* edge times from the corner's unit time constant
+* slow_cold, the one corner at 1.6 V, settles about six times slower than the others
+.param scale = {vdd < 1.7 ? 6 : 1}
+.param tsleep = {90m * scale}
+.param tfast = {tsleep + 250m * scale}
+.param tstop = {tfast + 100m * scale}
+
+* supply ramp with FAST high, FAST edges of 10 ns through 10 kOhm
 vdd vdd 0 pwl(0 0 10u {vdd})
-vfast fin 0 pwl(0 0 120m 0 120.00001m {vdd})
+vfast fin 0 pwl(0 0 10u {vdd} {tsleep} {vdd} {tsleep + 10n} 0 {tfast} 0 {tfast + 10n} {vdd})
 rfast fin fast 10k
 
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-.tran 1m 200m
+.tran 10u {tstop} 0 {tstop / 400}
 .control
-save v(vref)
+save v(vref) v(fast)
 save @q.xdut.xcore.xq1.xq1.qnpn13g2[ic] @q.xdut.xcore.xq1.xq1.qnpn13g2[ib]
 save @q.xdut.xcore.xq2.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.xq1.qnpn13g2[ib]
-save @q.xdut.xcore.xq1b.xq1.qnpn13g2[ic] @q.xdut.xcore.xq1b.xq1.qnpn13g2[ib]
-save @q.xdut.xcore.xq2b.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2b.xq1.qnpn13g2[ib]
+save @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ib]
+save @q.xdut.xcore.xq2b.qnpn13g2[ic] @q.xdut.xcore.xq2b.qnpn13g2[ib]
 run
 write mode.raw
 .endc

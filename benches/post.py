@@ -9,16 +9,12 @@ import sys
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+EDGE_GUARD = 0.2e-3
 sys.path.insert(0, str(ROOT))
 
 from restref_measure import MeasureError  # noqa: E402
 from restref_measure.figures import average, emit, settling_time, worst  # noqa: E402
-from restref_measure.rawfile import read_traces  # noqa: E402
-
-BROWN_OUT = 0.120
-MODE_EDGE = 0.120
-UNIT_COUNTS = {"q1": 24, "q2": 192}
-
+from restref_measure.rawfile import device_current, read_traces  # noqa: E402
 
 def value_at(time, value, when):
     if not time[0] <= when <= time[-1]:
@@ -34,12 +30,18 @@ def before(time, value, when):
     return time[keep], value[keep]
 
 
+def overshoot_pct(volts):
+    """How far a power-up rises above its final value, in percent of it (zero when it never does)."""
+    return 100.0 * max(0.0, float(numpy.max(volts)) - volts[-1]) / volts[-1]
+
+
 def vref(folder):
     traces = read_traces(folder / "vref.raw", ["v(vref)"])
     time, volts = traces["time"], traces["v(vref)"]
     settle = settling_time(time, volts, 0.0)
     emit("vref_v", volts[-1])
     emit("settle_ms", 1e3 * settle)
+    emit("peak_pct", overshoot_pct(volts))
 
 
 def power(folder):
@@ -50,55 +52,92 @@ def power(folder):
 
 
 def brownout(folder):
-    traces = read_traces(folder / "brownout.raw", ["v(vref)"])
-    time, volts = traces["time"], traces["v(vref)"]
+    traces = read_traces(folder / "brownout.raw", ["v(vref)", "v(vdd)"])
+    time, volts, supply = traces["time"], traces["v(vref)"], traces["v(vdd)"]
+
+    # find the dip after the ramp
+    ramped = numpy.flatnonzero(supply > 0.999 * supply.max())
+    low = numpy.flatnonzero((supply < 0.98 * supply.max()) & (time > time[ramped[0]])) if len(ramped) else []
+    if len(low) == 0:
+        raise MeasureError("no supply dip after the ramp")
+    dip = time[low[0]]
 
     # settled before the dip, then again after it
-    early_time, early_volts = before(time, volts, BROWN_OUT)
+    early_time, early_volts = before(time, volts, dip - EDGE_GUARD)
     settling_time(early_time, early_volts, 0.0)
-    settling_time(time, volts, BROWN_OUT)
+    settling_time(time, volts, dip)
     emit("restart_mv", 1e3 * (volts[-1] - early_volts[-1]))
 
 
 def startup(folder):
     nodes = ["v(vref)", "v(xdut.xcore.e2)", "v(xdut.xcore.mlb)"]
-    nodes += [f"v(xdut.xstack.s{index})" for index in range(12)]
-    nodes += [f"v(xdut.xstack.b{index})" for index in range(1, 13)]
+    nodes += [f"v(xdut.xcore.xstack.s{index})" for index in range(12)]
+    nodes += [f"v(xdut.xcore.xstack.b{index})" for index in range(1, 13)]
     traces = read_traces(folder / "startup.raw", nodes)
     time, volts = traces["time"], traces["v(vref)"]
     emit("fast_ms", 1e3 * settling_time(time, volts, 0.0))
+    emit("peak_pct", overshoot_pct(volts))
 
     # largest gate-to-well voltage of any leakage unit
-    stack = [traces[f"v(xdut.xstack.s{index})"] for index in range(12)] + [volts]
+    stack = [traces[f"v(xdut.xcore.xstack.s{index})"] for index in range(12)] + [volts]
     across = [traces["v(xdut.xcore.e2)"], traces["v(xdut.xcore.mlb)"]]
     across += [stack[index + 1] - stack[index] for index in range(12)]
-    across += [traces[f"v(xdut.xstack.b{index + 1})"] - stack[index] for index in range(12)]
+    across += [traces[f"v(xdut.xcore.xstack.b{index + 1})"] - stack[index] for index in range(12)]
     peaks = [float(numpy.max(numpy.abs(trace))) for trace in across]
     emit("oxide_max_v", worst(peaks, "max")[0])
 
 
-def mode(folder):
-    devices = {"q1": "xq1.xq1", "q2": "xq2.xq1", "q1_bank": "xq1b.xq1", "q2_bank": "xq2b.xq1"}
-    names = ["v(vref)"] + [f"@q.xdut.xcore.{path}.qnpn13g2[{pin}]" for path in devices.values() for pin in ("ic", "ib")]
-    traces = read_traces(folder / "mode.raw", names)
-    time, volts = traces["time"], traces["v(vref)"]
+def edges(time, level, threshold):
+    """Times at which a logic waveform crosses threshold, falling and rising, after its first rise."""
+    above = level > threshold
+    first = numpy.flatnonzero(above)
+    if len(first) == 0:
+        raise MeasureError("the FAST pin never rises")
+    changes = numpy.flatnonzero(above[first[0]:-1] != above[first[0] + 1:]) + first[0] + 1
+    falling = [time[index] for index in changes if not above[index]]
+    rising = [time[index] for index in changes if above[index]]
+    if len(falling) != 1 or len(rising) != 1 or not falling[0] < rising[0]:
+        raise MeasureError(f"expected one falling and then one rising FAST edge, found {len(falling)} and {len(rising)}")
+    return falling[0], rising[0]
 
-    # settled in each mode
-    sleep_time, sleep_volts = before(time, volts, MODE_EDGE)
-    settling_time(sleep_time, sleep_volts, 0.0)
-    settling_time(time, volts, MODE_EDGE)
+
+def mode(folder):
+    devices = {"q1": "xq1.xq1", "q2": "xq2.xq1", "q1_bank": "xq1b", "q2_bank": "xq2b"}
+    names = {(device, pin): device_current(f"@q.xdut.xcore.{path}.qnpn13g2", pin)
+             for device, path in devices.items() for pin in ("ic", "ib")}
+    traces = read_traces(folder / "mode.raw", ["v(vref)", "v(fast)"] + list(names.values()))
+    time, volts = traces["time"], traces["v(vref)"]
+    to_sleep, to_fast = edges(time, traces["v(fast)"], 0.5 * numpy.max(traces["v(fast)"]))
+
+    # settled in each of the three windows
+    # Each window ends 0.2 ms before its edge, because VREF moves as soon as the FAST pin reaches the buffer.
+    first_time, first_volts = before(time, volts, to_sleep - EDGE_GUARD)
+    settling_time(first_time, first_volts, 0.0)
+    sleep_time, sleep_volts = before(time, volts, to_fast - EDGE_GUARD)
+    recover_sleep = settling_time(sleep_time, sleep_volts, to_sleep)
+    recover_fast = settling_time(time, volts, to_fast)
     sleep, fast = sleep_volts[-1], volts[-1]
     emit("shift_pct", 100.0 * abs(fast - sleep) / sleep)
 
-    # base current share at C1
-    def pin(device, which, when):
-        return value_at(time, traces[f"@q.xdut.xcore.{devices[device]}.qnpn13g2[{which}]"], when)
+    # excursions after each edge
+    into_sleep = sleep_volts[sleep_time > to_sleep]
+    into_fast = volts[time > to_fast]
+    emit("swing_sleep_mv", 1e3 * numpy.max(numpy.abs(into_sleep - sleep)))
+    emit("recover_sleep_ms", 1e3 * recover_sleep)
+    emit("dip_fast_mv", 1e3 * (fast - numpy.min(into_fast)))
+    emit("recover_fast_ms", 1e3 * recover_fast)
 
-    for label, when, banks in (("sleep", MODE_EDGE, ()), ("fast", time[-1], ("_bank",))):
+    # base current share at C1
+    # Bank currents are the whole bank's, since each bank is one instance with m.
+    def pin(device, which, when):
+        return value_at(time, traces[names[(device, which)]], when)
+
+    counts = {"q1": 24, "q2": 192, "q1_bank": 1, "q2_bank": 1}
+    for label, when, suffixes in (("sleep", to_fast - EDGE_GUARD, ("",)), ("fast", time[-1], ("", "_bank"))):
         base = collector = 0.0
-        for suffix in ("",) + banks:
-            base += sum(UNIT_COUNTS[device] * pin(device + suffix, "ib", when) for device in ("q1", "q2"))
-            collector += UNIT_COUNTS["q1"] * pin("q1" + suffix, "ic", when)
+        for suffix in suffixes:
+            base += sum(counts[device + suffix] * pin(device + suffix, "ib", when) for device in ("q1", "q2"))
+            collector += counts["q1" + suffix] * pin("q1" + suffix, "ic", when)
         emit(f"base_share_{label}_pct", 100.0 * base / (base + collector))
 
 

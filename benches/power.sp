@@ -1,6 +1,6 @@
 * restref power: sleep supply power
 .include ../spice/restref.sp
-.option gmin=1e-18 abstol=1e-17 chgtol=1e-18 reltol=1e-4 method=gear
+.option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
 * supply ramp, FAST held low
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -10,7 +10,7 @@ rfast fin fast 10k
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-.tran 1m 150m
+.tran 10u 220m 0 1m
 .control
 save v(vref) i(vdd) v(vdd)
 run

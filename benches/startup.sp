@@ -1,6 +1,6 @@
 * restref startup: FAST-mode power-up
 .include ../spice/restref.sp
-.option gmin=1e-18 abstol=1e-17 chgtol=1e-18 reltol=1e-4 method=gear
+.option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
 * supply ramp with FAST driven high along it
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -10,13 +10,17 @@ rfast fin fast 10k
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-.tran 0.1m 60m
+* run length from the corner's unit time constant
+.param tstop = {vdd < 1.7 ? 450m : 60m}
+
+* a 10 us first step, since a longer one stalls the first timepoint at 70 C
+.tran 10u {tstop} 0 {tstop / 400}
 .control
 save v(vref) v(xdut.xcore.e2) v(xdut.xcore.mlb)
-save v(xdut.xstack.s0) v(xdut.xstack.s1) v(xdut.xstack.s2) v(xdut.xstack.s3) v(xdut.xstack.s4) v(xdut.xstack.s5)
-save v(xdut.xstack.s6) v(xdut.xstack.s7) v(xdut.xstack.s8) v(xdut.xstack.s9) v(xdut.xstack.s10) v(xdut.xstack.s11)
-save v(xdut.xstack.b1) v(xdut.xstack.b2) v(xdut.xstack.b3) v(xdut.xstack.b4) v(xdut.xstack.b5) v(xdut.xstack.b6)
-save v(xdut.xstack.b7) v(xdut.xstack.b8) v(xdut.xstack.b9) v(xdut.xstack.b10) v(xdut.xstack.b11) v(xdut.xstack.b12)
+save v(xdut.xcore.xstack.s0) v(xdut.xcore.xstack.s1) v(xdut.xcore.xstack.s2) v(xdut.xcore.xstack.s3) v(xdut.xcore.xstack.s4) v(xdut.xcore.xstack.s5)
+save v(xdut.xcore.xstack.s6) v(xdut.xcore.xstack.s7) v(xdut.xcore.xstack.s8) v(xdut.xcore.xstack.s9) v(xdut.xcore.xstack.s10) v(xdut.xcore.xstack.s11)
+save v(xdut.xcore.xstack.b1) v(xdut.xcore.xstack.b2) v(xdut.xcore.xstack.b3) v(xdut.xcore.xstack.b4) v(xdut.xcore.xstack.b5) v(xdut.xcore.xstack.b6)
+save v(xdut.xcore.xstack.b7) v(xdut.xcore.xstack.b8) v(xdut.xcore.xstack.b9) v(xdut.xcore.xstack.b10) v(xdut.xcore.xstack.b11) v(xdut.xcore.xstack.b12)
 run
 write startup.raw
 .endc

@@ -18,7 +18,7 @@ from restref_measure import MeasureError, NotSettled  # noqa: E402
 from restref_measure.figures import box_tc_ppm, emit, line_pct_per_v  # noqa: E402
 from restref_measure.state import node_voltages, trace  # noqa: E402
 
-OPTIONS = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-18 reltol=1e-4 method=gear interp"
+OPTIONS = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16 interp"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 DRIVEN = ("vdd", "fin")
 # 10 C and about 0.4 V apart, so that a corner's sweep fits in CI
@@ -28,10 +28,13 @@ RAMP = 10e-6
 
 # sleep settles on the 0.1 pF load, FAST on the ninefold stack
 # The quiet band sits just above the 0.2 to 0.3 mV that a settled VREF still wanders in these transients.
-STEP_SECONDS = {"sleep": 0.03, "fast": 0.01}
-POWER_UP_SECONDS = {"sleep": 0.12, "fast": 0.03}
+STEP_SECONDS = {"sleep": 0.08, "fast": 0.03}
+POWER_UP_SECONDS = {"sleep": 0.22, "fast": 0.06}
 QUIET_VOLTS = 0.3e-3
 MORE_STEPS = 4
+
+# run lengths scale with the oxide corner, since every unit time constant does
+PROCESS_SCALE = {"tt": 1.0, "ss": 6.0, "ff": 0.5, "sf": 1.0, "fs": 1.0}
 
 
 class WalkStopped(MeasureError):
@@ -49,6 +52,7 @@ class Chain:
         self.folder = pathlib.Path(folder)
         self.mode = mode
         self.stop = stop or threading.Event()
+        self.scale = PROCESS_SCALE[os.environ.get("SIGNOFF_PROCESS", "tt")]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
@@ -65,7 +69,10 @@ class Chain:
         # Without uic, so that the devices' inner nodes are solved rather than set to zero.
         if state:
             lines += [f".ic v({node})={volts:.9g}" for node, volts in state.items()]
-        lines += [f".tran {seconds / 30:g} {seconds:g}",
+        # 30 printed points, and a maximum step of a two-hundredth of the run
+        # A maximum step of a thirtieth let gear ring, so that VREF read -0.2 V in a FAST power-up.
+        seconds *= self.scale
+        lines += [f".tran {seconds / 30:g} {seconds:g} 0 {seconds / 200:g}",
                   ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -98,42 +105,45 @@ class Chain:
                          f"{MORE_STEPS + 1} runs")
 
 
-def walk(chain, label, points, start, value_of):
-    """Settle at each point, stepping outward from start both ways."""
-    temperature, _, supply = value_of(start, start)
-    vref, state = chain.settle(f"{label}_start", temperature, 0.0, supply, POWER_UP_SECONDS[chain.mode])
-    progress(f"{label}: {start:g} start, VREF = {vref:.6f} V")
-    results = {}
-    for side in ([point for point in points if point >= start], [point for point in reversed(points) if point < start]):
-        previous, here = start, state
-        for point in side:
-            results[point], here = chain.settle(f"{label}_{point:g}", *value_of(previous, point), STEP_SECONDS[chain.mode], here)
-            progress(f"{label}: {point:g}, VREF = {results[point]:.6f} V")
-            previous = point
-    keys = sorted(results)
-    return keys, [results[key] for key in keys]
+def walk(chain, label, side, value_of):
+    """Power up at the first point of a side, then settle at each later one from the last state."""
+    first = side[0]
+    temperature, _, supply = value_of(first, first)
+    vref, state = chain.settle(f"{label}_{first:g}", temperature, 0.0, supply, POWER_UP_SECONDS[chain.mode])
+    progress(f"{label}: {first:g} power-up, VREF = {vref:.6f} V")
+    results, previous = {first: vref}, first
+    for point in side[1:]:
+        results[point], state = chain.settle(f"{label}_{point:g}", *value_of(previous, point), STEP_SECONDS[chain.mode], state)
+        progress(f"{label}: {point:g}, VREF = {results[point]:.6f} V")
+        previous = point
+    return results
 
 
 def both_modes(folder, label, points, start, value_of):
-    """Walk sleep and FAST side by side, one ngspice run each at a time."""
+    """Walk up and down from the corner's point in each mode, four chains side by side."""
     stop = threading.Event()
+    sides = [side for side in ([point for point in points if point >= start],
+                               [point for point in reversed(points) if point < start]) if side]
 
-    # stop the other walk once one fails, since the run has no figures then
-    def guarded(mode):
+    # stop the other walks once one fails, since the run has no figures then
+    def guarded(mode, side):
         try:
-            return walk(Chain(folder, mode, stop), f"{label}_{mode}", points, start, value_of)
+            return walk(Chain(folder, mode, stop), f"{label}_{mode}", side, value_of)
         except Exception:
             stop.set()
             raise
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        walks = {mode: pool.submit(guarded, mode) for mode in ("sleep", "fast")}
+    with ThreadPoolExecutor(max_workers=2 * len(sides)) as pool:
+        jobs = [(mode, pool.submit(guarded, mode, side)) for mode in ("sleep", "fast") for side in sides]
 
-    # report the walk that failed first, not the one it stopped
-    errors = [job.exception() for job in walks.values() if job.exception()]
+    # report the walk that failed first, not one that it stopped
+    errors = [job.exception() for _, job in jobs if job.exception()]
     if errors:
         raise min(errors, key=lambda error: isinstance(error, WalkStopped))
-    return {mode: job.result() for mode, job in walks.items()}
+    walks = {}
+    for mode, job in jobs:
+        walks.setdefault(mode, {}).update(job.result())
+    return {mode: (sorted(results), [results[key] for key in sorted(results)]) for mode, results in walks.items()}
 
 
 def tc(folder, corner_temperature, supply):

@@ -126,3 +126,8 @@ def read_traces(path, names, complex_ok=False):
         result.setdefault(scale[2:-1], axis.copy())
     result["axis"] = axis
     return result
+
+
+def device_current(device, pin):
+    """The name under which ngspice writes a saved device current, such as i(@q1[ic])."""
+    return f"i({device}[{pin}])"

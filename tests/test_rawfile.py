@@ -8,7 +8,7 @@ import pytest
 
 from restref_measure import MeasureError
 from restref_measure.figures import emit
-from restref_measure.rawfile import read_traces
+from restref_measure.rawfile import device_current, read_traces
 
 CASES = Path(__file__).parent / "cases"
 
@@ -87,3 +87,16 @@ def test_broken_file_prints_nothing(broken, case, capsys):
 def test_missing_trace():
     with pytest.raises(MeasureError, match="no trace 'v\\(vref\\)'"):
         read_traces(CASES / "rc_step.raw", ["v(out)", "v(vref)"])
+
+
+# Device vectors
+
+def test_device_current_under_its_written_name():
+    traces = read_traces(CASES / "device_current.raw", [device_current("@r1", "i"), "v(out)"])
+    assert traces["i(@r1[i])"] == pytest.approx(traces["v(out)"] / 10e3, rel=1e-6)
+    assert traces["i(@r1[i])"][-1] == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_device_current_bare_name_is_missing():
+    with pytest.raises(MeasureError, match="no trace"):
+        read_traces(CASES / "device_current.raw", ["@r1[i]"])

@@ -55,6 +55,21 @@ write {CASES}/lowpass_ac.raw v(out)
 .endc
 .end
 """,
+    "device_current": f"""restref test case device_current, {GENERATOR}
+.options gmin=1e-18 seed=1
+v1 in 0 dc 0
+r1 in out 10k
+r2 out 0 10k
+.dc v1 0 2 0.5
+.control
+set num_threads=1
+set filetype=binary
+save v(out) @r1[i]
+run
+write {CASES}/device_current.raw
+.endc
+.end
+""",
 }
 
 
