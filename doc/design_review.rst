@@ -134,3 +134,97 @@ not built yet, the row names it and the part stands in ``signoff/pending``.
      - The Q2 bank's bases are switched to C1 in FAST and pulled to VSS in sleep, and its
        collectors are switched too.
      - mode bench, which prints the base current share in both modes
+
+The first circuit was then reviewed again from its runs. The findings F1 to F13 and their state
+in this version follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The start-up drove VREF to VDD within 0.1 ms, and the stack then discharged it for tens
+       of milliseconds.
+     - high
+     - The injector lifts G1 through a follower, so the core's own Q2 pulls PG down and VREF
+       rises from below (``doc/notes/start-up-overshoot.rst``).
+     - ``vref_peak`` and ``fast_peak`` rows (peak above the settled value, at most 1 %)
+   * - F2
+     - Sleep VREF rose with temperature much faster than FAST VREF, and the modes sat 1.5 % to
+       5.3 % apart.
+     - high
+     - The long E2, X and C1 switches cut their off currents. The remaining sleep leakages are
+       tabulated in ``doc/notes/stack-injection.rst``; the mode shift is still listed.
+     - tc and mode benches at every corner
+   * - F3
+     - No DC operating point converges, even from the settled state.
+     - medium
+     - Figures come from transients. The smallest failing case is in
+       ``doc/notes/operating-point.rst``.
+     - every bench settles by its own check
+   * - F4
+     - The main job and CI took far too long.
+     - high
+     - Banks and balance dummies are single instances with ``m``, which cut the simulated
+       npn13G2 count from 866 to 224 and the leakage devices from 144 to 29. Sleep power-ups are
+       still costly (``doc/notes/transient-cost.rst``).
+     - the README's timings
+   * - F5
+     - The spread was 1.024 % against 1 %.
+     - high
+     - Not yet resized; listed.
+     - vref bench with 30 samples
+   * - F6
+     - slow_cold gave no figure.
+     - high
+     - Run lengths scale with the corner (six times longer at slow_cold), and the sweeps split
+       into four chains with their own power-ups.
+     - every row at slow_cold
+   * - F7
+     - The FAST balance dummies add about 0.3 pF to VREF.
+     - medium
+     - Not changed; listed with the FAST start-up.
+     - startup bench
+   * - F8
+     - NMOS switches on the upper stack nodes are below threshold at 1.6 V.
+     - high
+     - Positions 8 to 12 use PMOS switches with their well on the switched node; positions 1
+       to 7 keep NMOS. Sized from DC runs at 1.6 V and a node at 0.4 to 1.1 V at ss, 0 C and
+       ff, 70 C (NMOS 1/0.45 um under 0.6 MOhm up to 0.8 V, PMOS 2/0.4 um under 40 kOhm from
+       0.8 V).
+     - line bench in FAST at 1.6 V; mode bench at slow_cold
+   * - F9
+     - The extraction sets ``pre_layout=0``, so each leakage unit carries 0.65 times its
+       schematic current.
+     - high
+     - Every leakage unit in the schematic sets ``pre_layout=0``. The cost of ``selft=1`` on the
+       drawn core is not measured yet (listed).
+     - vref and tc benches
+   * - F10
+     - One tc chain at slow_cold is longer than the sign-off's run limit.
+     - high
+     - Each sweep runs four chains in parallel, each from its own power-up.
+     - tc and line at slow_cold
+   * - F11
+     - The mismatch terms add to 0.83 %, above the 0.8 % aim.
+     - medium
+     - Not yet resized; listed with F5.
+     - vref bench with 30 samples
+   * - F12
+     - Each mode edge disturbs VREF for milliseconds.
+     - high
+     - Printed and limited by the ``mode_dip_fast``, ``mode_recover_fast``, ``mode_swing_sleep``
+       and ``mode_recover_sleep`` rows; the design does not meet them yet
+       (``doc/notes/mode-edges.rst``).
+     - mode bench
+   * - F13
+     - The mode bench asked for ``@q...[ic]`` where ngspice writes ``i(@q...[ic])``, so it gave
+       no figure.
+     - high
+     - The post script names device currents as ngspice writes them.
+     - ``tests/test_rawfile.py`` on ``device_current.raw``; mode bench

@@ -11,3 +11,32 @@ The fix is chgtol = 1e-18 in every deck and in the configuration's options. The 
 moved by 0.6 mV over the last 40 ms of 120 ms, and took twice as long. The kit's self-heating
 network is switched off in every npn13G2 instance (``selft=0``), which made the transients 2.5
 times faster. At picowatts the self-heating is nil.
+
+With the banks and dummies merged into ``m`` instances and the start-up that lets go below the
+final value, chgtol = 1e-18 made the sleep power-up itself the cost: the timestep fell to a few
+microseconds as VREF approached its final value, without any ringing on VREF, PG, G1, E2 or the
+stack nodes. A 200 ms sleep power-up at typical from the experiment decks gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - CPU time
+     - VREF over the last 50 ms
+     - Final VREF
+   * - 1e-16
+     - 22 s
+     - 1.135 mV peak to peak
+     - 0.97364 V
+   * - 1e-17
+     - 208 s
+     - 0.203 mV peak to peak
+     - 0.97295 V
+   * - 1e-18
+     - 867 s for 150 ms
+     - not run to 200 ms
+     - not run to 200 ms
+
+Every deck and the configuration now set chgtol = 1e-17. Its wander sits below the 0.3 mV band of
+the sweeps and the 1 mV settled check of the power-ups at typical, at a quarter of the cost of
+1e-18. The wander at slow_cold and fast_hot has not been measured at this tolerance.

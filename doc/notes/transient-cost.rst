@@ -1,0 +1,18 @@
+Transients cost
+===============
+
+A transient's cost follows the number of devices and how often the fastest node forces a short
+step. Three changes set the present cost:
+
+- Every bank and balance dummy whose own spread carries nothing is one instance with ``m``
+  (npn13G2 and sg13_lv_pmos alike). The simulated npn13G2 count fell from 866 to 224 and the
+  leakage devices from 144 to 29. Q1, Q2, ML and the twelve stack units stay separate
+  instances, because the kit draws one spread per instance.
+- The stack switches are NMOS on positions 1 to 7 and PMOS only on positions 8 to 12. With a
+  PMOS on all twelve, 10 ms of sleep power-up took 16 s at typical; with the split it took 6 s.
+- The start-up lets go below the final VREF, so no run spends tens of milliseconds discharging
+  the stack from VDD.
+
+A FAST power-up of 40 ms at typical now takes about 5 s of one core and 300 ms at slow_cold
+about 30 s. A sleep power-up is still costly, because the core takes about 20 ms at typical to
+pull PG down and the sleep stack settles slowly: 60 ms at fast_hot took 49 s.
