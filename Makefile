@@ -2,10 +2,12 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIG = signoff/restref.toml
+DRAWN_CONFIG = layout/restref_core.toml
 export PDK = ihp-sg13g2
 
-.PHONY: all install fit netlists check-netlists test typical bench signoff check clean rules
+.PHONY: all install fit netlists check-netlists test typical bench signoff check clean rules layout drawn
 
 all: netlists test typical
 
@@ -51,6 +53,15 @@ bench: netlists
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn core: build/layout/restref_core.gds and doc/restref_core_layout.png
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/restref_core.py
+
+# DRC, LVS and extraction of the drawn core, then the project's own LU.b and spacing measurement
+drawn: layout install
+	$(SIGNOFF) run $(DRAWN_CONFIG) --only drc,lvs,pex -j 2
+	$(PYTHON) layout/rules.py build/layout/restref_core.gds
 
 # layout rules LU.b and wide-metal spacing: make rules GDS=build/layout/restref_core.gds
 rules: install
