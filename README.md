@@ -16,22 +16,11 @@ VSS ──┴────────────┴─────────�
 
 ## Results at the typical corner
 
-Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. No layout is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built. The runs are the whole sign-off run (`signoff run signoff/restref.toml`) of 2026-12-23 in a clean clone, and single benches run with `signoff sim signoff/restref.toml BENCH --corner typical` on the same day. `signoff/pending` lists every row that is not met, with its reason.
+Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. The runs are named beside each figure: single benches run with `signoff sim signoff/restref.toml BENCH --corner typical` on 2026-12-24, and the whole sign-off run of the same day (`signoff run signoff/restref.toml`). `signoff/pending` lists every row that is not met, with its reason.
 
-| Figure | Typical | Limit | Run |
-|---|---|---|---|
-| Vref after sleep power-up | 1.012 V | 0.95 to 1.15 V | whole run, vref |
-| Sleep settling to 1 % | 37.8 ms | printed | whole run, vref |
-| Vref spread, 30 samples | σ/μ = 1.02 % (mean 0.998 V) | 1 %, not met | whole run, vref samples 1 to 23, and samples 24 to 30 run alone with the same decks |
-| Sleep supply power at 1.8 V | 0.385 nW | 3 nW (1 nW stretch) | sim, power |
-| VREF after a 100 us dip to 0.5 V | −0.035 mV | ±1 mV | sim, brownout |
-| FAST power-up to 1 % | 5.7 ms | 2 ms, not met | sim, startup |
-| Largest gate voltage on a thin-oxide device | 0.51 V | 1.1 V | sim, startup |
-| Sleep VREF, 27 to 60 C | 1.0116 to 1.0261 V | 80 ppm/C over 0 to 70 C, not met | whole run, tc sweep points |
-| FAST VREF, 0 to 70 C | 0.9963 to 0.9990 V (40 ppm/C) | printed | whole run, tc sweep points |
-| Sleep against FAST at 27 C | 1.5 % | 0.5 %, not met | whole run, tc sweep points |
+RESULTS_TABLE
 
-The sleep-mode TC and the mode shift are set by the off stack banks, whose sg13_hv switches feed current into the stack in sleep (`doc/notes/stack-injection.rst`). The FAST mode, where that current is nine times smaller against the stack current, shows what the core and the stack do without it. The FAST power-up is limited by the RC of every leakage unit (`doc/notes/fast-startup.rst`).
+The sleep power-up rises from below and settles without overshoot, because the start-up lifts G1 and lets the core pull its own mirror gate down (`doc/notes/start-up-overshoot.rst`). What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
 
 ## Pins
 
@@ -59,12 +48,13 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file: `restref_core`, `restref_stack`, `restref_startup`, `restref_modebuf`, the top `restref`, the arrays typed out by `scripts/gen_arrays.py`, and the estimated wire loads |
+| `spice/` | one block a file: `restref_core` (which includes the output stack, `restref_stack`), `restref_startup`, `restref_modebuf`, the top `restref`, the Q1 and Q2 arrays typed out by `scripts/gen_arrays.py`, and the estimated wire loads |
 | `benches/` | ngspice decks `vref`, `power`, `brownout`, `startup`, `mode`, their figures in `post.py`, and the stepped sweeps `tc`, `line` and `psrr` in `sweep.py` |
 | `restref_measure/` | the measurement code that the benches call |
 | `fit/` | characterisation of the leakage unit and the npn13G2 (`make fit`) |
+| `layout/` | `rules.py`, the project's own measurement of the kit's LU.b and wide-metal spacing rules on a GDS |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures and the recorded attempts at unmet rows |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
 
 ## Make targets
@@ -76,3 +66,4 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 | `make test` | checks the generated arrays and runs the pytest tests |
 | `make bench BENCH=tc CORNER=slow_cold` | runs one bench at one corner |
 | `make signoff` | `signoff run signoff/restref.toml`, whole |
+| `make rules GDS=file.gds` | measures LU.b and the wide-metal spacing rule on a layout |
