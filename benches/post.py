@@ -16,6 +16,7 @@ from restref_measure import MeasureError  # noqa: E402
 from restref_measure.figures import average, emit, settling_time, worst  # noqa: E402
 from restref_measure.rawfile import device_current, read_traces  # noqa: E402
 
+
 def value_at(time, value, when):
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"{when:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
