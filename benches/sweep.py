@@ -52,7 +52,7 @@ class Chain:
         self.folder = pathlib.Path(folder)
         self.mode = mode
         self.stop = stop or threading.Event()
-        self.scale = PROCESS_SCALE[os.environ.get("SIGNOFF_PROCESS", "tt")]
+        self.scale = PROCESS_SCALE[os.environ["SIGNOFF_PROCESS"]]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
