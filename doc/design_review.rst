@@ -177,13 +177,16 @@ in this version follow.
    * - F5
      - The spread was 1.024 % against 1 %.
      - high
-     - Not yet resized; listed.
+     - Not resized. The whole run of this version gives σ/μ = 0.94 % over 30 samples, which
+       meets 1 % without the 0.8 % margin; the table of each group's share is listed.
      - vref bench with 30 samples
    * - F6
      - slow_cold gave no figure.
      - high
      - Run lengths scale with the corner (six times longer at slow_cold), and the sweeps split
-       into four chains with their own power-ups.
+       into four chains with their own power-ups. slow_cold still gives almost no figure: its
+       sleep power-ups do not finish within CI's time and its FAST walks do not settle to
+       0.3 mV; every such row is listed.
      - every row at slow_cold
    * - F7
      - The FAST balance dummies add about 0.3 pF to VREF.
@@ -208,7 +211,8 @@ in this version follow.
    * - F10
      - One tc chain at slow_cold is longer than the sign-off's run limit.
      - high
-     - Each sweep runs four chains in parallel, each from its own power-up.
+     - Each sweep runs four chains in parallel, each from its own power-up, with a time limit of
+       50 minutes. At slow_cold the chains still do not finish (listed).
      - tc and line at slow_cold
    * - F11
      - The mismatch terms add to 0.83 %, above the 0.8 % aim.
