@@ -13,6 +13,10 @@ step. Three changes set the present cost:
 - The start-up lets go below the final VREF, so no run spends tens of milliseconds discharging
   the stack from VDD.
 
-A FAST power-up of 40 ms at typical now takes about 5 s of one core and 300 ms at slow_cold
+With chgtol = 1e-18, in the experiment decks, a FAST power-up of 40 ms at typical took about 5 s of one core and 300 ms at slow_cold
 about 30 s. A sleep power-up is still costly, because the core takes about 20 ms at typical to
 pull PG down and the sleep stack settles slowly: 60 ms at fast_hot took 49 s.
+
+In the whole run of 2026-12-24 (chgtol = 1e-17, all eight cores busy) a sleep power-up of 220 ms
+at typical took about 4 minutes, and the slow_cold power-ups of 1.32 s did not finish within
+45 minutes.
