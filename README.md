@@ -1,9 +1,9 @@
 # restref
 
-restref is a nanowatt bandgap voltage reference for the always-on domain of an IoT sensor node on IHP SG13G2. Every branch current is the gate tunnelling current of thin-oxide sg13_lv PMOS devices whose source, drain and n-well are tied together (leakage units). One leakage device, ML, sits across the ΔVBE of a 1:8 npn13G2 pair and sets a PTAT current of about 100 pA. A quarter of that current flows through twelve copies of ML's unit above a third npn13G2, Q3, so Vref = VBE3 + 12·ΔVBE. A FAST pin switches in ×8 banks beside ML, every stack unit, Q1, Q2 and Q3, which raises every current ninefold at unchanged current density.
+restref is a nanowatt bandgap voltage reference for the always-on domain of an IoT sensor node on IHP SG13G2. Every branch current is the gate tunnelling current of thin-oxide sg13_lv PMOS devices whose source, drain and n-well are tied together (leakage units). One leakage device, ML, sits across the ΔVBE of a 1:8 npn13G2 pair and sets a PTAT current of about 60 pA at typical. A quarter of that current flows through twelve copies of ML's unit above a third npn13G2, Q3, so Vref = VBE3 + 12·ΔVBE. A FAST pin switches in ×8 banks beside ML, every stack unit, Q1, Q2 and Q3, which raises every current ninefold at unchanged current density.
 
 ```
-VDD ──┬────────────┬──────────────┬────────────── start-up: PG, senses VREF
+VDD ──┬────────────┬──────────────┬────────────── start-up: lifts G1, senses VREF
      P1           P2 (diode)     P3 (1/4)         mode buffer: FAST → FASTH, FASTL
       │G1          │PG            │VREF ── MOS cap ── VSS
      N1 (diode)   N2 (gate G1)   12 units ║ 12 banks of 8
@@ -48,7 +48,7 @@ The sleep power-up rises from below and settles without overshoot, because the s
 | VDD | supply | 1.6 to 3.3 V, always on |
 | VSS | ground | substrate and ground |
 | FAST | input | CMOS level on VDD, high selects FAST mode, must be driven |
-| VREF | output | about 1.01 V, for MOS gates only (0.1 pF in the testbenches), no DC load |
+| VREF | output | about 0.97 V, for MOS gates only (0.1 pF in the testbenches), no DC load |
 
 ## Set-up
 
@@ -73,7 +73,7 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 | `benches/` | ngspice decks `vref`, `power`, `brownout`, `startup`, `mode`, their figures in `post.py`, and the stepped sweeps `tc`, `line` and `psrr` in `sweep.py` |
 | `restref_measure/` | the measurement code that the benches call |
 | `fit/` | characterisation of the leakage unit and the npn13G2 (`make fit`) |
-| `layout/` | `rules.py`, the project's own measurement of the kit's LU.b and wide-metal spacing rules on a GDS |
+| `layout/` | `restref_core.py`, which draws the matched core from the kit's PCells, its configuration `restref_core.toml` and guide, and `rules.py`, the project's own measurement of the kit's LU.b and wide-metal spacing rules on a GDS |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table, the notes on design failures and the recorded attempts at unmet rows |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
@@ -87,4 +87,6 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 | `make test` | checks the generated arrays and runs the pytest tests |
 | `make bench BENCH=tc CORNER=slow_cold` | runs one bench at one corner |
 | `make signoff` | `signoff run signoff/restref.toml`, whole |
+| `make layout` | draws the matched core into `build/layout/restref_core.gds` and `doc/restref_core_layout.png` |
+| `make drawn` | DRC, LVS and extraction of the drawn core, then `layout/rules.py` on it |
 | `make rules GDS=file.gds` | measures LU.b and the wide-metal spacing rule on a layout |
