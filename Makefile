@@ -7,7 +7,7 @@ CONFIG = signoff/restref.toml
 DRAWN_CONFIG = layout/restref_core.toml
 export PDK = ihp-sg13g2
 
-.PHONY: all install fit netlists check-netlists test typical bench signoff check clean rules layout drawn
+.PHONY: all install fit netlists check-netlists test typical bench signoff spread check clean rules layout drawn
 
 all: netlists test typical
 
@@ -67,6 +67,11 @@ drawn: layout install
 rules: install
 	@test -n "$(GDS)" || { echo "rules: set GDS=file.gds"; exit 2; }
 	$(PYTHON) layout/rules.py $(GDS) $(if $(CELL),--cell $(CELL))
+
+# each device group's share of the Vref mismatch spread, about 75 minutes on 2 cores
+SPREAD_JOBS ?= 2
+spread: install netlists
+	$(PYTHON) scripts/spread_shares.py --out build/spread -j $(SPREAD_JOBS)
 
 # the CI job
 check: test signoff
