@@ -7,7 +7,7 @@ CONFIG = signoff/restref.toml
 DRAWN_CONFIG = layout/restref_core.toml
 export PDK = ihp-sg13g2
 
-.PHONY: all install fit netlists check-netlists test typical bench signoff check clean rules layout drawn
+.PHONY: all install fit netlists check-netlists test typical bench signoff check clean rules layout drawn welldiode
 
 all: netlists test typical
 
@@ -53,6 +53,14 @@ bench: netlists
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
+
+# tc with the stand-in n-well diodes of spice/restref_wells.sp, typical then fast_hot
+WELLDIODE_CONFIG = layout/restref_welldiode.toml
+welldiode: netlists
+	@for corner in typical fast_hot; do \
+	    echo "welldiode: tc at $$corner started"; \
+	    $(SIGNOFF) sim $(WELLDIODE_CONFIG) tc --corner $$corner --samples 0 --out build/welldiode/$$corner || exit 1; \
+	done
 
 # drawn core: build/layout/restref_core.gds and doc/restref_core_layout.png
 layout:
