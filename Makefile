@@ -57,10 +57,13 @@ signoff: netlists
 # tc with the stand-in n-well diodes of spice/restref_wells.sp, typical then fast_hot
 WELLDIODE_CONFIG = layout/restref_welldiode.toml
 welldiode: netlists
-	@for corner in typical fast_hot; do \
+	@failed=; \
+	for corner in typical fast_hot; do \
 	    echo "welldiode: tc at $$corner started"; \
-	    $(SIGNOFF) sim $(WELLDIODE_CONFIG) tc --corner $$corner --samples 0 --out build/welldiode/$$corner || exit 1; \
-	done
+	    $(SIGNOFF) sim $(WELLDIODE_CONFIG) tc --corner $$corner --samples 0 --out build/welldiode/$$corner || failed="$$failed $$corner"; \
+	    cat build/welldiode/$$corner/spec/tc/$$corner/command.log; \
+	done; \
+	test -z "$$failed" || { echo "welldiode: tc failed at$$failed"; exit 1; }
 
 # drawn core: build/layout/restref_core.gds and doc/restref_core_layout.png
 layout:
