@@ -7,7 +7,7 @@ CONFIG = signoff/restref.toml
 DRAWN_CONFIG = layout/restref_core.toml
 export PDK = ihp-sg13g2
 
-.PHONY: all install fit netlists check-netlists test typical bench signoff spread check clean rules layout drawn
+.PHONY: all install fit netlists check-netlists test typical bench signoff spread check clean rules layout drawn welldiode
 
 all: netlists test typical
 
@@ -53,6 +53,17 @@ bench: netlists
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
+
+# tc with the stand-in n-well diodes of spice/restref_wells.sp, typical then fast_hot
+WELLDIODE_CONFIG = layout/restref_welldiode.toml
+welldiode: netlists
+	@failed=; \
+	for corner in typical fast_hot; do \
+	    echo "welldiode: tc at $$corner started"; \
+	    $(SIGNOFF) sim $(WELLDIODE_CONFIG) tc --corner $$corner --samples 0 --out build/welldiode/$$corner || failed="$$failed $$corner"; \
+	    cat build/welldiode/$$corner/spec/tc/$$corner/command.log; \
+	done; \
+	test -z "$$failed" || { echo "welldiode: tc failed at$$failed"; exit 1; }
 
 # drawn core: build/layout/restref_core.gds and doc/restref_core_layout.png
 layout:
