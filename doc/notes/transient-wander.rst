@@ -40,3 +40,10 @@ stack nodes. A 200 ms sleep power-up at typical from the experiment decks gave:
 Every deck and the configuration now set chgtol = 1e-17. Its wander sits below the 0.3 mV band of
 the sweeps and the 1 mV settled check of the power-ups at typical, at a quarter of the cost of
 1e-18. The wander at slow_cold and fast_hot has not been measured at this tolerance.
+
+Once settled, a sleep power-up at typical still steps at about 2.5 us: of the 65,000 timepoints of
+a 220 ms run (196 s of one core, 2026-12-24), 47,000 fall after 100 ms. Every stack node moves
+with S0, the node of Q3, which jitters by tens of microvolts from one timepoint to the next.
+Runs of the same power-up with vntol = 1e-8, abstol = 1e-18, chgtol = 1e-16 with trtol = 1, and
+reltol = 1e-5 with chgtol = 1e-16 took between 199 s and 1004 s, so none of them cuts the
+cost. A run with maxord = 1 was stopped after 16 minutes.
