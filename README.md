@@ -76,7 +76,7 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 | `layout/` | `restref_core.py`, which draws the matched core from the kit's PCells, its configuration `restref_core.toml` and guide, and `rules.py`, the project's own measurement of the kit's LU.b and wide-metal spacing rules on a GDS |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table, the notes on design failures and the recorded attempts at unmet rows |
-| `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
+| `tests/` | pytest tests, with the inputs they use in `tests/cases/`, and the planted faults in `tests/faults/` |
 
 ## Make targets
 
@@ -90,3 +90,5 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 | `make layout` | draws the matched core into `build/layout/restref_core.gds` and `doc/restref_core_layout.png` |
 | `make drawn` | DRC, LVS and extraction of the drawn core, then `layout/rules.py` on it |
 | `make rules GDS=file.gds` | measures LU.b and the wide-metal spacing rule on a layout |
+| `make spread` | each device group's share of the VREF mismatch spread, from one-sigma shifts of the kit's mismatch parameters at typical (`scripts/spread_shares.py`) |
+| `make welldiode` | the tc bench at typical and fast_hot with the stand-in n-well diodes of `spice/restref_wells.sp` (`layout/restref_welldiode.toml`), which no other target or LVS sees |
