@@ -68,7 +68,7 @@ rules: install
 	@test -n "$(GDS)" || { echo "rules: set GDS=file.gds"; exit 2; }
 	$(PYTHON) layout/rules.py $(GDS) $(if $(CELL),--cell $(CELL))
 
-# each device group's share of the Vref mismatch spread, about 75 minutes on 2 cores
+# each device group's share of the Vref mismatch spread, about an hour on 2 cores
 SPREAD_JOBS ?= 2
 spread: install netlists
 	$(PYTHON) scripts/spread_shares.py --out build/spread -j $(SPREAD_JOBS)

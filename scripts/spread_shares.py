@@ -191,8 +191,8 @@ def write_cells(folder, settings):
             extra = settings.get((subckt, words[0])) if words else None
             lines.append(f"{line} {extra}" if extra else line)
 
-            # Point the includes at these copies. ngspice resolves a bare name against the folders of earlier
-            # includes as well, and took the project's own arrays once the wire loads had been read.
+            # Point the includes at these copies. With a bare name, ngspice read the project's own arrays
+            # in place of the copy beside this file, so the shifts on Q1 and Q2 were lost.
             if words and words[0].lower() == ".include" and words[1] in CELL_FILES:
                 lines[-1] = f".include {folder / words[1]}"
         (folder / name).write_text("\n".join(lines) + "\n")
