@@ -63,7 +63,7 @@ welldiode: netlists
 	    $(SIGNOFF) sim $(WELLDIODE_CONFIG) tc --corner $$corner --samples 0 --out build/welldiode/$$corner || failed="$$failed $$corner"; \
 	    cat build/welldiode/$$corner/spec/tc/$$corner/command.log; \
 	done; \
-	test -z "$$failed" || { echo "welldiode: tc failed at$$failed"; exit 1; }
+	test -z "$$failed" || { echo "welldiode: tc missed a row or gave no figure at$$failed"; exit 1; }
 
 # drawn core: build/layout/restref_core.gds and doc/restref_core_layout.png
 layout:
