@@ -4,13 +4,12 @@ import importlib.util
 import json
 import os
 import re
-import subprocess
-import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+
+from gds_cases import run_script, write_gds
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "rules.py"
 TECH = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
@@ -25,21 +24,8 @@ METAL2 = (10, 0)
 TOPMETAL2 = (134, 0)
 
 
-def write_gds(path, shapes, cell="TOP"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell)
-    for layer, box in shapes:
-        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
-
-
 def run(path, *options):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout, result.stderr)
-    return result
+    return run_script(SCRIPT, path, *options)
 
 
 def latchup(result):

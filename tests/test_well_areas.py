@@ -1,12 +1,11 @@
 # Well area script tests
 
 import importlib.util
-import subprocess
-import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+
+from gds_cases import run_script, write_gds
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "well_areas.py"
 
@@ -18,7 +17,6 @@ CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 STACK = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)]
-LABEL = (50, 25)
 
 
 def load():
@@ -28,23 +26,8 @@ def load():
     return module
 
 
-def write_gds(path, shapes, labels=()):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("TOP")
-    for layer, box in shapes:
-        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    for text, x, y in labels:
-        top.shapes(layout.layer(*LABEL)).insert(db.DText(text, x, y))
-    layout.write(str(path))
-    return path
-
-
 def run(path, *options):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout, result.stderr)
-    return result
+    return run_script(SCRIPT, path, *options)
 
 
 def tap(x1, y1, x2, y2):
