@@ -171,9 +171,15 @@ def psrr(folder, temperature, supply):
 
 
 def main():
+    global MORE_STEPS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=("tc", "line", "psrr"))
+    parser.add_argument("--settle-runs", type=int, default=MORE_STEPS + 1,
+                        help="runs allowed at each point before it counts as not settled")
     arguments = parser.parse_args()
+
+    # set the settling budget
+    MORE_STEPS = arguments.settle_runs - 1
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     try:

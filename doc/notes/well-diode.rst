@@ -76,8 +76,9 @@ Running
 
 ``make welldiode`` runs the ``tc`` bench through ``layout/restref_welldiode.toml`` at typical and
 then at fast_hot. That configuration holds the settings of ``signoff/restref.toml`` with
-``spice/restref_wells.sp`` added. Its bench command is ``scripts/welldiode_tc.py``, the sweep of
-``benches/sweep.py`` with up to 16 settling runs at each point in place of five, and its time
+``spice/restref_wells.sp`` added. Its bench command is ``benches/sweep.py tc --settle-runs 16``, the
+sweep with up to 16 settling runs at each point in place of five (the runs below used a wrapper
+script that set the same budget, since replaced by this option), and its time
 limit is 150 minutes. Each stack well puts some 0.3 pF of junction capacitance on its node,
 thirty times the wire load, and the first run with the unchanged sweep failed at typical because
 the sleep power-up at 30 C still moved 0.586 mV after five runs. The extra runs change nothing
