@@ -17,7 +17,9 @@ rfast fin fast 10k
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-.tran 10u {tstop} 0 {tstop / 400}
+* a maximum step of a thousandth of the run
+* With a four-hundredth, the settled FAST VREF at typical jumped 1.1 mV where the step grew to 1 ms.
+.tran 10u {tstop} 0 {tstop / 1000}
 .control
 save v(vref) v(fast)
 save @q.xdut.xcore.xq1.xq1.qnpn13g2[ic] @q.xdut.xcore.xq1.xq1.qnpn13g2[ib]

@@ -70,9 +70,14 @@ def brownout(folder):
     emit("restart_mv", 1e3 * (volts[-1] - early_volts[-1]))
 
 
+def stack_node(index):
+    """The vector of stack node S<index>; S10 is a port of the stack, for P1's cascode gate, so the core names it."""
+    return "v(xdut.xcore.s10)" if index == 10 else f"v(xdut.xcore.xstack.s{index})"
+
+
 def startup(folder):
     nodes = ["v(vref)", "v(xdut.xcore.e2)", "v(xdut.xcore.mlb)"]
-    nodes += [f"v(xdut.xcore.xstack.s{index})" for index in range(12)]
+    nodes += [stack_node(index) for index in range(12)]
     nodes += [f"v(xdut.xcore.xstack.b{index})" for index in range(1, 13)]
     traces = read_traces(folder / "startup.raw", nodes)
     time, volts = traces["time"], traces["v(vref)"]
@@ -80,7 +85,7 @@ def startup(folder):
     emit("peak_pct", overshoot_pct(volts))
 
     # largest gate-to-well voltage of any leakage unit
-    stack = [traces[f"v(xdut.xcore.xstack.s{index})"] for index in range(12)] + [volts]
+    stack = [traces[stack_node(index)] for index in range(12)] + [volts]
     across = [traces["v(xdut.xcore.e2)"], traces["v(xdut.xcore.mlb)"]]
     across += [stack[index + 1] - stack[index] for index in range(12)]
     across += [traces[f"v(xdut.xcore.xstack.b{index + 1})"] - stack[index] for index in range(12)]

@@ -18,7 +18,7 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 .control
 save v(vref) v(xdut.xcore.e2) v(xdut.xcore.mlb)
 save v(xdut.xcore.xstack.s0) v(xdut.xcore.xstack.s1) v(xdut.xcore.xstack.s2) v(xdut.xcore.xstack.s3) v(xdut.xcore.xstack.s4) v(xdut.xcore.xstack.s5)
-save v(xdut.xcore.xstack.s6) v(xdut.xcore.xstack.s7) v(xdut.xcore.xstack.s8) v(xdut.xcore.xstack.s9) v(xdut.xcore.xstack.s10) v(xdut.xcore.xstack.s11)
+save v(xdut.xcore.xstack.s6) v(xdut.xcore.xstack.s7) v(xdut.xcore.xstack.s8) v(xdut.xcore.xstack.s9) v(xdut.xcore.s10) v(xdut.xcore.xstack.s11)
 save v(xdut.xcore.xstack.b1) v(xdut.xcore.xstack.b2) v(xdut.xcore.xstack.b3) v(xdut.xcore.xstack.b4) v(xdut.xcore.xstack.b5) v(xdut.xcore.xstack.b6)
 save v(xdut.xcore.xstack.b7) v(xdut.xcore.xstack.b8) v(xdut.xcore.xstack.b9) v(xdut.xcore.xstack.b10) v(xdut.xcore.xstack.b11) v(xdut.xcore.xstack.b12)
 run

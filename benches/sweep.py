@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""restref stepped sweeps"""
+"""restref sweeps: a settled power-up at every point, side by side"""
 
 import argparse
 import math
@@ -20,6 +20,11 @@ from restref_measure.state import node_voltages, trace  # noqa: E402
 
 OPTIONS = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16 interp"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
+# A singular first Newton step at the first operating point, which gmin stepping then solved, is ngspice's
+# own recovery and leaves a valid start (seen at 40 C with the supply at zero); any other singular matrix
+# still voids the run.
+RECOVERED_OP = re.compile(r"^Warning: singular matrix:  check node \S+\n\s*\n"
+                          r"Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", re.M)
 DRIVEN = ("vdd", "fin")
 # 10 C and about 0.4 V apart, so that a corner's sweep fits in CI
 TEMPERATURES = [10.0 * step for step in range(8)]
@@ -32,13 +37,21 @@ STEP_SECONDS = {"sleep": 0.08, "fast": 0.03}
 POWER_UP_SECONDS = {"sleep": 0.22, "fast": 0.06}
 QUIET_VOLTS = 0.3e-3
 MORE_STEPS = 4
+# one ngspice run a core, so that the main job's eight sleep power-ups at typical run at once
+JOBS = len(os.sched_getaffinity(0))
 
 # run lengths scale with the oxide corner, since every unit time constant does
 PROCESS_SCALE = {"tt": 1.0, "ss": 6.0, "ff": 0.5, "sf": 1.0, "fs": 1.0}
 
 
 class WalkStopped(MeasureError):
-    """A walk left off because the other mode's walk had failed."""
+    """A point left off because another point had failed."""
+
+
+def failures(log):
+    """The log without the operating-point recoveries that leave a valid start."""
+    recovered = RECOVERED_OP.match(log)
+    return log[recovered.end():] if recovered else log
 
 
 def progress(text):
@@ -78,13 +91,13 @@ class Chain:
 
     def run(self, name, temperature, supply_from, supply_to, seconds, state=None):
         if self.stop.is_set():
-            raise WalkStopped(f"{name}: not run, because the other mode's walk failed")
+            raise WalkStopped(f"{name}: not run, because another point failed")
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state))
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
+        text = failures(log.read_text(errors="replace"))
         if done.returncode != 0 or ERRORS.search(text):
             found = ERRORS.search(text)
             raise MeasureError(f"ngspice failed in {deck}: {found[0] if found else f'exit code {done.returncode}'}")
@@ -105,56 +118,42 @@ class Chain:
                          f"{MORE_STEPS + 1} runs")
 
 
-def walk(chain, label, side, value_of):
-    """Power up at the first point of a side, then settle at each later one from the last state."""
-    first = side[0]
-    temperature, _, supply = value_of(first, first)
-    vref, state = chain.settle(f"{label}_{first:g}", temperature, 0.0, supply, POWER_UP_SECONDS[chain.mode])
-    progress(f"{label}: {first:g} power-up, VREF = {vref:.6f} V")
-    results, previous = {first: vref}, first
-    for point in side[1:]:
-        results[point], state = chain.settle(f"{label}_{point:g}", *value_of(previous, point), STEP_SECONDS[chain.mode], state)
-        progress(f"{label}: {point:g}, VREF = {results[point]:.6f} V")
-        previous = point
-    return results
-
-
-def both_modes(folder, label, points, start, value_of):
-    """Walk up and down from the corner's point in each mode, four chains side by side."""
+def every_point(folder, label, points, value_of):
+    """Power up at every point in each mode, each run from its own settled start, side by side."""
     stop = threading.Event()
-    sides = [side for side in ([point for point in points if point >= start],
-                               [point for point in reversed(points) if point < start]) if side]
 
-    # stop the other walks once one fails, since the run has no figures then
-    def guarded(mode, side):
+    # stop the other points once one fails, since the run has no figures then
+    def power_up(mode, point):
         try:
-            return walk(Chain(folder, mode, stop), f"{label}_{mode}", side, value_of)
+            temperature, supply = value_of(point)
+            vref, _ = Chain(folder, mode, stop).settle(f"{label}_{mode}_{point:g}", temperature, 0.0, supply,
+                                                        POWER_UP_SECONDS[mode])
         except Exception:
             stop.set()
             raise
+        progress(f"{label}_{mode}: {point:g}, VREF = {vref:.6f} V")
+        return vref
 
-    with ThreadPoolExecutor(max_workers=2 * len(sides)) as pool:
-        jobs = [(mode, pool.submit(guarded, mode, side)) for mode in ("sleep", "fast") for side in sides]
+    # sleep first, because its power-ups are the long ones
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {(mode, point): pool.submit(power_up, mode, point) for mode in ("sleep", "fast") for point in points}
 
-    # report the walk that failed first, not one that it stopped
-    errors = [job.exception() for _, job in jobs if job.exception()]
+    # report the point that failed first, not one that it stopped
+    errors = [job.exception() for job in jobs.values() if job.exception()]
     if errors:
         raise min(errors, key=lambda error: isinstance(error, WalkStopped))
-    walks = {}
-    for mode, job in jobs:
-        walks.setdefault(mode, {}).update(job.result())
-    return {mode: (sorted(results), [results[key] for key in sorted(results)]) for mode, results in walks.items()}
+    return {mode: (list(points), [jobs[mode, point].result() for point in points]) for mode in ("sleep", "fast")}
 
 
-def tc(folder, corner_temperature, supply):
-    walks = both_modes(folder, "tc", TEMPERATURES, corner_temperature, lambda previous, point: (point, supply, supply))
-    for mode, (temperatures, vref) in walks.items():
+def tc(folder, _temperature, supply):
+    points = every_point(folder, "tc", TEMPERATURES, lambda point: (point, supply))
+    for mode, (temperatures, vref) in points.items():
         emit(f"{mode}_ppm", box_tc_ppm(temperatures, vref))
 
 
-def line(folder, temperature, corner_supply):
-    walks = both_modes(folder, "line", SUPPLIES, corner_supply, lambda previous, point: (temperature, previous, point))
-    for mode, (supplies, vref) in walks.items():
+def line(folder, temperature, _supply):
+    points = every_point(folder, "line", SUPPLIES, lambda point: (temperature, point))
+    for mode, (supplies, vref) in points.items():
         emit(f"{mode}_pct_per_v", line_pct_per_v(supplies, vref, nominal=1.8))
 
 

@@ -183,10 +183,10 @@ in this version follow.
    * - F6
      - slow_cold gave no figure.
      - high
-     - Run lengths scale with the corner (six times longer at slow_cold), and the sweeps split
-       into four chains with their own power-ups. slow_cold still gives almost no figure: its
-       sleep power-ups do not finish within CI's time and its FAST walks do not settle to
-       0.3 mV; every such row is listed.
+     - Run lengths scale with the corner (six times longer at slow_cold), and every point of a
+       sweep is its own power-up, run side by side, one ngspice run a core. slow_cold still
+       gives almost no figure: its sleep power-ups do not finish within CI's time and its FAST
+       runs do not settle to 0.3 mV; every such row is listed.
      - every row at slow_cold
    * - F7
      - The FAST balance dummies add about 0.3 pF to VREF.
@@ -211,8 +211,8 @@ in this version follow.
    * - F10
      - One tc chain at slow_cold is longer than the sign-off's run limit.
      - high
-     - Each sweep runs four chains in parallel, each from its own power-up, with a time limit of
-       50 minutes. At slow_cold the chains still do not finish (listed).
+     - Each point of a sweep is a power-up of its own, so no chain is longer than one point, with
+       a time limit of 50 minutes. At slow_cold the power-ups still do not finish (listed).
      - tc and line at slow_cold
    * - F11
      - The mismatch terms add to 0.83 %, above the 0.8 % aim.

@@ -17,7 +17,9 @@ CONDUCTORS = ["cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "met
 
 # schematic node of each core port in the testbenches, where xdut is the reference
 PORT_NODES = {"vss": "0", "vdd": "vdd", "vref": "vref", "pg": "xdut.pg", "fasth": "xdut.fasth", "fastl": "xdut.fastl",
-              "g1": "xdut.xcore.g1"}
+              "g1": "xdut.xcore.g1",
+              # S10 is a port of the stack, for P1's cascode gate, so the core names it
+              "s10": "xdut.xcore.s10"}
 STACK_PATH = "xdut.xcore.xstack"
 HEADER = ["* restref n-well junctions",
           "* A stand-in for the well-to-substrate junctions of the drawn core, for schematic simulation only. LVS never sees it.",

@@ -7,10 +7,19 @@
 
 * P1, P2 mirror
 * 2400 um2 each for 1.3 mV of Vref sigma; four 10 um devices in series because the hv model stops at L = 10 um
-xp1a g1 pg p1a vdd sg13_hv_pmos w=60u l=10u ng=6
+xp1a p1x pg p1a vdd sg13_hv_pmos w=60u l=10u ng=6
 xp1b p1a pg p1b vdd sg13_hv_pmos w=60u l=10u ng=6
 xp1c p1b pg p1c vdd sg13_hv_pmos w=60u l=10u ng=6
 xp1d p1c pg vdd vdd sg13_hv_pmos w=60u l=10u ng=6
+
+* P1 cascode
+* Gated from S10, two stack units below VREF, it holds P1's drain at S10 plus a VSG, so P1's lowest device no
+* longer has the supply across drain and gate: that device's drain leakage into G1 was 59 pA at fast_hot and
+* 3.3 V, and 2.3 pA at typical and 70 C. Its lowest device keeps 0.15 V in FAST at fast_hot and 1.6 V; a gate on
+* VREF itself left it 0.08 V, which cut VREF by 10 mV there. 1/1 um keeps its gate charge small at power-up:
+* with 16 um the supply ramp coupled VREF to 0.5 V, the kill fired before the core ran, and with 4 um VREF was
+* still at 0.31 V 60 ms after a power-up at fast_hot and 3.3 V.
+xc1 g1 s10 p1x vdd sg13_hv_pmos w=1u l=1u
 xp2a pg pg p2a vdd sg13_hv_pmos w=60u l=10u ng=6
 xp2b p2a pg p2b vdd sg13_hv_pmos w=60u l=10u ng=6
 xp2c p2b pg p2c vdd sg13_hv_pmos w=60u l=10u ng=6
@@ -60,6 +69,6 @@ xsq2e e2 fasth e2b vss sg13_hv_nmos w=5u l=10u
 xq2b xb bb e2b vss npn13G2 Nx=8 selft=0 m=192
 
 * output stack
-xstack vdd vss pg vref fasth fastl restref_stack
+xstack vdd vss pg vref fasth fastl s10 restref_stack
 
 .ends restref_core

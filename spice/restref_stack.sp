@@ -1,13 +1,21 @@
 * restref output stack
 
-.subckt restref_stack vdd vss pg vref fasth fastl
+.subckt restref_stack vdd vss pg vref fasth fastl s10
 
 * P3 at a quarter of P2
 * one 600 um2 unit, four 10 um devices in series as in P2
-xp3a vref pg p3a vdd sg13_hv_pmos w=15u l=10u ng=2
+xp3a p3x pg p3a vdd sg13_hv_pmos w=15u l=10u ng=2
 xp3b p3a pg p3b vdd sg13_hv_pmos w=15u l=10u ng=2
 xp3c p3b pg p3c vdd sg13_hv_pmos w=15u l=10u ng=2
 xp3d p3c pg vdd vdd sg13_hv_pmos w=15u l=10u ng=2
+
+* P3 cascode, a diode from VREF
+* P3's drain sits at VREF plus a VSG, level with PG as P1's and P2's drains are, so its lowest device has no
+* drain-gate voltage: with its drain on VREF, its leakage into VREF was about 0.3 pA at typical and 70 C, 1.2 % of
+* the stack's current. Gated from S10 as P1's cascode is, it raised the sleep VREF at typical and 70 C by 0.9 mV;
+* as a diode it leaves P3's lowest device 0.11 V in FAST at fast_hot and 1.6 V, which costs 1.8 mV of VREF there.
+* 1/1 um for the same reason as P1's cascode.
+xc3 vref vref p3x vdd sg13_hv_pmos w=1u l=1u
 
 * twelve stack units at ML's density
 * each drops exactly the core's delta VBE, whatever the tunnelling law, because its current and width are both a quarter of ML's

@@ -40,3 +40,18 @@ def test_configuration_options():
 def test_deck_without_limits_is_refused(case, message):
     with pytest.raises(MeasureError, match=message):
         check_options((ROOT / "tests" / "cases" / case).read_text(), case)
+
+
+def test_sweep_accepts_only_a_recovered_first_operating_point():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import sweep
+
+    # the head of a power-up log at 40 C (typical), typed in
+    recovered = ("Warning: singular matrix:  check node xdut.xcore.xstack.b9\n\n"
+                 "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
+                 "Circuit: * restref tc_sleep_40_0\n")
+    assert not sweep.ERRORS.search(sweep.failures(recovered))
+    # the same warning later in a run, or without the completed gmin stepping, still fails
+    assert sweep.ERRORS.search(sweep.failures("Circuit: * restref\n" + recovered))
+    assert sweep.ERRORS.search(sweep.failures(recovered.replace("Note: Dynamic gmin stepping completed\n", "")))
+    assert sweep.ERRORS.search(sweep.failures(recovered + "Warning: singular matrix:  check node vref\n"))

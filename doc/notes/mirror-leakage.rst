@@ -53,8 +53,66 @@ collector current and the balance dummies on C1 and VREF cancel to within 0.05 p
 ngspice reports that substrate current as ``[is]`` and leaves it out of ``[ic]``, as the
 current balance at VREF shows.
 
-A repair is drawn up but not built: a small cascode under P1 and under P3 that holds each mirror
-device's drain near PG, so that the drain-to-gate voltage and the junction bias of P1 and P3
-match P2's, together with two series devices in place of each off switch on E2 and C1. Its first
-experiment runs were stopped unfinished, so ``tc_sleep``, ``line_sleep`` and ``mode_shift`` stay
-listed.
+Repair
+------
+
+Each mirror output now has a 1/1 um hv PMOS cascode below it, so that P1's and P3's lowest
+devices see about the drain-to-gate voltage of P2, a diode. The cascode under P1 is gated from
+S10, two stack units below VREF; the one under P3 is a diode from VREF. The off switches on E2
+and C1 are unchanged. The variants below were settled sleep and FAST power-ups in experiment
+decks (not committed) on 2026-12-24; the TC figures are ``signoff sim signoff/restref.toml tc
+--corner typical`` runs of each variant in this checkout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode gates (P1, P3)
+     - sleep VREF, typical, 70 C
+     - tc_sleep, typical
+     - FAST VREF, fast_hot, 1.6 V
+     - start at fast_hot, 3.3 V
+   * - none (the previous circuit)
+     - 0.98703 V
+     - 196.1 ppm/C
+     - not run
+     - yes
+   * - VREF, VREF (diode)
+     - 0.97707 V
+     - 58.4 ppm/C
+     - 1.0347 V
+     - yes
+   * - S10, S10
+     - 0.97869 V
+     - 82.6 ppm/C
+     - 1.0436 V
+     - yes
+   * - S10, VREF (diode), built
+     - 0.97774 V
+     - 66.9 ppm/C
+     - 1.0418 V
+     - yes
+   * - VREF, S10
+     - 0.97799 V
+     - not run
+     - 1.0359 V
+     - not run
+   * - VREF, VREF, 4/1 um
+     - not run
+     - not run
+     - 1.0423 V
+     - no: VREF at 0.31 V after 60 ms
+
+The sleep VREF at 30 C is 0.9731 V in every variant. A gate on VREF leaves P1's lowest device
+0.08 V in FAST at fast_hot and 1.6 V, below the three thermal voltages it needs, so that point
+falls about 10 mV under the 1.8 V one; S10 gives it 0.15 V. A lower gate raises the drain-to-gate
+voltage again and the sleep VREF at 70 C with it, so the built circuit takes S10 for P1, whose
+headroom sets the FAST line, and keeps P3 a diode. Wider cascodes put more gate charge on the node
+that the kill reads: with 16 um under P1 alone, the supply ramp coupled VREF to 0.5 V at fast_hot
+and 3.3 V and the kill fired before the core ran.
+
+At fast_hot with both gates on VREF the sleep VREF is 1.0456 V at 1.6 V and 1.0589 V at 3.3 V,
+against 1.049 V and 1.127 V before, so the mirror leakage that set the supply dependence is
+gone. What is left, 0.74 %/V, is not located yet: with both gates on S10, Q1's VBE rises 0.6 mV
+from 1.6 to 3.3 V while Q2's rises 0.2 mV, so P1 still gives G1 a little more current at 3.3 V. Reading the well currents
+through 0 V sources in series, as for the table above, stopped the transient with a timestep too
+small at that source in this circuit, so that measurement was not repeated.

@@ -35,7 +35,7 @@ Figures come from the schematic, simulated with the kit's junction areas and the
 | VREF after a sleep-to-FAST edge | falls 581 mV, back within 1 % in 37.5 ms | 597 mV, 3.6 ms fast_hot | 50 mV and 2 ms (project rows), not met | whole run, mode |
 | VREF after a FAST-to-sleep edge | rises 689 mV, back within 1 % in 74.6 ms | 626 mV, 11.5 ms fast_hot | 50 mV and 50 ms (project rows), not met | whole run, mode |
 | VREF after a 100 us dip to 0.5 V | −0.031 mV | −0.064 mV fast_hot | ±1 mV (project row) | whole run, brownout |
-| Drawn core: DRC, LVS, area | clean, match, 388,440 um² | | zero errors, match | `make drawn` |
+| Drawn core: DRC, LVS, area | clean, match, 391,790 um² | | zero errors, match | `signoff run layout/restref_core.toml --only drc,lvs`, as in `make drawn` |
 
 slow_cold gives few figures yet: its power-ups run about six times longer than at typical and most of them do not finish within the time that CI allows each run.
 
@@ -70,7 +70,7 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `restref_core` (which includes the output stack, `restref_stack`), `restref_startup`, `restref_modebuf`, the top `restref`, the Q1 and Q2 arrays typed out by `scripts/gen_arrays.py`, and the estimated wire loads |
-| `benches/` | ngspice decks `vref`, `power`, `brownout`, `startup`, `mode`, their figures in `post.py`, and the stepped sweeps `tc`, `line` and `psrr` in `sweep.py` |
+| `benches/` | ngspice decks `vref`, `power`, `brownout`, `startup`, `mode`, their figures in `post.py`, and the sweeps `tc`, `line` and `psrr` in `sweep.py`, in which every point is a power-up of its own |
 | `restref_measure/` | the measurement code that the benches call |
 | `fit/` | characterisation of the leakage unit and the npn13G2 (`make fit`) |
 | `layout/` | `restref_core.py`, which draws the matched core from the kit's PCells, its configuration `restref_core.toml` and guide, and `rules.py`, the project's own measurement of the kit's LU.b and wide-metal spacing rules on a GDS |
