@@ -6,7 +6,9 @@
 * slow_cold, the one corner at 1.6 V, settles about six times slower than the others
 .param scale = {vdd < 1.7 ? 6 : 1}
 .param tsleep = {90m * scale}
-.param tfast = {tsleep + 250m * scale}
+* The sleep part is 400 ms: after the FAST-to-sleep edge the stack ladder, with each off bank's gate on its
+* node, settles its last millivolt with a time constant of about 100 ms at typical, and 250 ms left 1 mV of it.
+.param tfast = {tsleep + 400m * scale}
 .param tstop = {tfast + 100m * scale}
 
 * supply ramp with FAST high, FAST edges of 10 ns through 10 kOhm

@@ -47,3 +47,18 @@ with S0, the node of Q3, which jitters by tens of microvolts from one timepoint 
 Runs of the same power-up with vntol = 1e-8, abstol = 1e-18, chgtol = 1e-16 with trtol = 1, and
 reltol = 1e-5 with chgtol = 1e-16 took between 199 s and 1004 s, so none of them cuts the
 cost. A run with maxord = 1 was stopped after 16 minutes.
+
+With the mirror cascodes, the mode bench at typical (``signoff sim signoff/restref.toml mode
+--corner typical``, 2026-12-24) failed its settled check in the last FAST part: where the step
+grew from about 0.1 ms to 1 ms, at 0.41 s, the settled VREF jumped 1.1 mV, from 0.9720 V to
+0.9731 V, and stayed there. The first FAST part, with short steps, wandered 0.6 mV. The bench's
+maximum step is now a thousandth of the run instead of a four-hundredth, and that run's FAST
+part passed its check. Its sleep part then failed its own, because the stack was still settling
+(below).
+
+The sleep part of the mode bench then moved 1.0 mV over its last third, against a 0.97 mV
+check: after the FAST-to-sleep edge the sleep VREF closes its last millivolts with a time
+constant of about 100 ms at typical (2.85, 2.19, 1.72, 1.35 and 0.99 mV above the settled value
+at 25 ms intervals), which is the stack ladder of units at the sleep current with each off
+bank's gate on its node. The sleep part is now 400 ms instead of 250 ms; that run gave every mode
+figure at typical in 593 s.
