@@ -37,7 +37,7 @@ typical: install netlists
 	@mkdir -p build
 	@for bench in $(TYPICAL); do \
 	    echo "typical: $$bench started"; \
-	    ( $(SIGNOFF) sim $(CONFIG) $$bench --corner typical --samples 0 > build/typical_$$bench.log 2>&1; \
+	    ( SWEEP_JOBS=$$(nproc) $(SIGNOFF) sim $(CONFIG) $$bench --corner typical --samples 0 > build/typical_$$bench.log 2>&1; \
 	      echo $$? > build/typical_$$bench.status ) & \
 	done; wait; \
 	for bench in $(TYPICAL); do \

@@ -37,8 +37,9 @@ STEP_SECONDS = {"sleep": 0.08, "fast": 0.03}
 POWER_UP_SECONDS = {"sleep": 0.22, "fast": 0.06}
 QUIET_VOLTS = 0.3e-3
 MORE_STEPS = 4
-# one ngspice run a core, so that the main job's eight sleep power-ups at typical run at once
-JOBS = len(os.sched_getaffinity(0))
+# Power-ups side by side: four, as many as the four walks of the previous sweep, because the sign-off runs
+# several sweeps at once and counts each as one core; the main job sets SWEEP_JOBS to the core count.
+JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
 
 # run lengths scale with the oxide corner, since every unit time constant does
 PROCESS_SCALE = {"tt": 1.0, "ss": 6.0, "ff": 0.5, "sf": 1.0, "fs": 1.0}
@@ -135,6 +136,7 @@ def every_point(folder, label, points, value_of):
         return vref
 
     # sleep first, because its power-ups are the long ones
+    progress(f"{label}: {2 * len(points)} power-ups, {JOBS} at a time")
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = {(mode, point): pool.submit(power_up, mode, point) for mode in ("sleep", "fast") for point in points}
 

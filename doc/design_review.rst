@@ -158,8 +158,11 @@ in this version follow.
      - Sleep VREF rose with temperature much faster than FAST VREF, and the modes sat 1.5 % to
        5.3 % apart.
      - high
-     - The long E2, X and C1 switches cut their off currents. The remaining sleep leakages are
-       tabulated in ``doc/notes/stack-injection.rst``; the mode shift is still listed.
+     - The long E2, X and C1 switches cut their off currents, and cascodes under P1 and P3 take
+       the drain-to-gate voltage off the mirror outputs, whose drain leakage was the rest
+       (``doc/notes/stack-injection.rst``, ``doc/notes/mirror-leakage.rst``). The sleep TC at
+       typical is 66.9 ppm/C and the mode shift 0.19 % at typical; 0.78 % at fast_hot is still
+       listed.
      - tc and mode benches at every corner
    * - F3
      - No DC operating point converges, even from the settled state.

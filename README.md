@@ -63,7 +63,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib, klayout). CI runs `bash .ci/run`, which checks for the tools and calls `make check`.
 
-`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core. In a clean clone with an empty HOME on 2026-12-24 at commit a5a0d77 it took 8.3 minutes (498 s) on 8 cores, with one other ngspice run beside it, and exited 0; before that change the tc bench's walk from 27 to 70 C in sleep took it to 18 to 20 minutes. The whole `bash .ci/run` in a clean clone with an empty HOME took 108 minutes on 8 cores on 2026-12-24, with limits of 45 to 60 minutes a run, and most of that time went into slow_cold power-ups that did not finish. With the limits now set, 50 minutes for tc and line and 25 for mode, brownout and psrr, the same run in a clean clone took 63 minutes and ended `SIGNOFF OPEN`, with the same figures, because none of those slow_cold runs can finish within an hour. After the planted fault was added, the whole `bash .ci/run` in a clean clone with an empty HOME took 72 minutes (4322 s) on 2026-12-24 at commit 1111afa, ending `SIGNOFF OPEN` with the fault check passed. It still misses the 30 minutes that CI aims at.
+`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core. In a clean clone with an empty HOME on 2026-12-24 at commit a5a0d77 it took 8.3 minutes (498 s) on 8 cores, with one other ngspice run beside it, and exited 0; before that change the tc bench's walk from 27 to 70 C in sleep took it to 18 to 20 minutes. The whole `bash .ci/run` in a clean clone with an empty HOME took 108 minutes on 8 cores on 2026-12-24, with limits of 45 to 60 minutes a run, and most of that time went into slow_cold power-ups that did not finish. With the limits now set, 50 minutes for tc and line and 25 for mode, brownout and psrr, the same run in a clean clone took 63 minutes and ended `SIGNOFF OPEN`, with the same figures, because none of those slow_cold runs can finish within an hour. After the planted fault was added, the whole `bash .ci/run` in a clean clone with an empty HOME took 72 minutes (4322 s) on 2026-12-24 at commit 1111afa, ending `SIGNOFF OPEN` with the fault check passed. With every sweep point a power-up of its own and eight of them at a time in each sweep, the same run in a clean clone with an empty HOME took 110 minutes (6586 s) on 2026-12-24 at commit e9168ce and ended `SIGNOFF OPEN` with the fault check passed: the slow_cold sweeps, which cannot finish, held eight cores each up to their 50-minute limit. The sweeps now run four power-ups at a time unless `SWEEP_JOBS` says otherwise, and `make typical` sets it to the core count; the whole run with that setting has not been timed. It still misses the 30 minutes that CI aims at.
 
 ## Layout of the project
 
