@@ -180,8 +180,10 @@ in this version follow.
    * - F5
      - The spread was 1.024 % against 1 %.
      - high
-     - Not resized. The whole run of this version gives σ/μ = 0.94 % over 30 samples, which
-       meets 1 % without the 0.8 % margin; the table of each group's share is listed.
+     - Not resized. With the mirror cascodes the whole run at commit e9168ce gives σ/μ = 0.77 %
+       over 30 fixed-seed samples (0.94 % before them), within the 0.8 % aim by a small margin;
+       why the cascodes moved it was not examined. The share table is in
+       ``doc/notes/spread.rst``.
      - vref bench with 30 samples
    * - F6
      - slow_cold gave no figure.
@@ -220,7 +222,7 @@ in this version follow.
    * - F11
      - The mismatch terms add to 0.83 %, above the 0.8 % aim.
      - medium
-     - Not yet resized; listed with F5.
+     - Not resized; the 30 samples of the whole run at commit e9168ce give 0.77 % (F5).
      - vref bench with 30 samples
    * - F12
      - Each mode edge disturbs VREF for milliseconds.

@@ -16,25 +16,25 @@ VSS ──┴────────────┴─────────�
 
 ## Results at the typical corner
 
-Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Each figure names its run: the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone) of 2026-12-24, or `make drawn` of the same day for the drawn core. `signoff/pending` lists every row that is not met, with its reason.
+Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Each figure names its run: the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone) of 2026-12-24 at commit e9168ce, or `make drawn` of the same day for the drawn core. `signoff/pending` lists every row that is not met, with its reason.
 
 | Figure | Typical | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Vref after sleep power-up | 0.9733 V | 1.1274 V fast_hot, no figure at slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V | whole run, vref |
-| Sleep settling to 1 % | 86.8 ms | 16.9 ms fast_hot | printed | whole run, vref |
-| Vref peak above its settled value | 0.023 % | 0.006 % fast_hot | 1 % (project row) | whole run, vref |
-| Vref spread, 30 samples | σ/μ = 0.94 % (mean 0.9732 V) | | 1 % | whole run, vref samples |
+| Vref after sleep power-up | 0.9731 V | 1.0592 V fast_hot, no figure at slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V | whole run, vref |
+| Sleep settling to 1 % | 88.2 ms | 13.5 ms fast_hot | printed | whole run, vref |
+| Vref peak above its settled value | 0.004 % | 0.010 % fast_hot | 1 % (project row) | whole run, vref |
+| Vref spread, 30 samples | σ/μ = 0.77 % | | 1 % | whole run, vref samples |
 | Sleep supply power at 1.8 V | 0.245 nW | | 3 nW (1 nW stretch) | whole run, power |
-| Sleep TC, 0 to 70 C | 196 ppm/C | 1087 ppm/C fast_hot | 80 ppm/C, not met | whole run, tc |
-| FAST TC, 0 to 70 C | 62 ppm/C | 289 ppm/C fast_hot | printed | whole run, tc |
-| Line sensitivity, sleep and FAST | 0.36 and 0.17 %/V | 4.41 and 0.72 %/V fast_hot | 0.5 %/V, not met at fast_hot | whole run, line |
-| DC PSRR, sleep | −72 dB | −15 dB fast_hot | printed | whole run, psrr |
-| FAST power-up to 1 % | 22.0 ms | 5.3 ms fast_hot | 2 ms, not met | whole run, startup |
-| Largest voltage across a thin oxide | 0.111 V | 0.205 V fast_hot | 1.1 V | whole run, startup |
-| Mode shift | 0.23 % | 6.19 % fast_hot | 0.5 %, not met at fast_hot | whole run, mode |
-| VREF after a sleep-to-FAST edge | falls 581 mV, back within 1 % in 37.5 ms | 597 mV, 3.6 ms fast_hot | 50 mV and 2 ms (project rows), not met | whole run, mode |
-| VREF after a FAST-to-sleep edge | rises 689 mV, back within 1 % in 74.6 ms | 626 mV, 11.5 ms fast_hot | 50 mV and 50 ms (project rows), not met | whole run, mode |
-| VREF after a 100 us dip to 0.5 V | −0.031 mV | −0.064 mV fast_hot | ±1 mV (project row) | whole run, brownout |
+| Sleep TC, 0 to 70 C | 66.9 ppm/C | 317 ppm/C fast_hot | 80 ppm/C, met at typical | whole run, tc |
+| FAST TC, 0 to 70 C | 58.4 ppm/C | 217 ppm/C fast_hot | printed | whole run, tc |
+| Line sensitivity, sleep and FAST | 0.23 and 0.23 %/V | 0.73 and 0.51 %/V fast_hot | 0.5 %/V, not met at fast_hot | whole run, line |
+| DC PSRR, sleep | −48.5 dB | −34.4 dB fast_hot | printed | whole run, psrr |
+| FAST power-up to 1 % | 21.6 ms | 6.0 ms fast_hot | 2 ms, not met | whole run, startup |
+| Largest voltage across a thin oxide | 0.111 V | 0.204 V fast_hot | 1.1 V | whole run, startup |
+| Mode shift | 0.19 % | 0.78 % fast_hot | 0.5 %, not met at fast_hot | whole run, mode |
+| VREF after a sleep-to-FAST edge | falls 593 mV, back within 1 % in 39.6 ms | 624 mV, 3.7 ms fast_hot | 50 mV and 2 ms (project rows), not met | whole run, mode |
+| VREF after a FAST-to-sleep edge | rises 474 mV, back within 1 % in 73.6 ms | 688 mV, 12.3 ms fast_hot | 50 mV and 50 ms (project rows), not met | whole run, mode |
+| VREF after a 100 us dip to 0.5 V | 0.136 mV | −0.036 mV fast_hot | ±1 mV (project row) | whole run, brownout |
 | Drawn core: DRC, LVS, area | clean, match, 391,790 um² | | zero errors, match | `signoff run layout/restref_core.toml --only drc,lvs`, as in `make drawn` |
 
 slow_cold gives few figures yet: its power-ups run about six times longer than at typical and most of them do not finish within the time that CI allows each run.
