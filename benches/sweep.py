@@ -45,7 +45,7 @@ JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
 PROCESS_SCALE = {"tt": 1.0, "ss": 6.0, "ff": 0.5, "sf": 1.0, "fs": 1.0}
 
 
-class WalkStopped(MeasureError):
+class PointStopped(MeasureError):
     """A point left off because another point had failed."""
 
 
@@ -92,7 +92,7 @@ class Chain:
 
     def run(self, name, temperature, supply_from, supply_to, seconds, state=None):
         if self.stop.is_set():
-            raise WalkStopped(f"{name}: not run, because another point failed")
+            raise PointStopped(f"{name}: not run, because another point failed")
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state))
@@ -143,7 +143,7 @@ def every_point(folder, label, points, value_of):
     # report the point that failed first, not one that it stopped
     errors = [job.exception() for job in jobs.values() if job.exception()]
     if errors:
-        raise min(errors, key=lambda error: isinstance(error, WalkStopped))
+        raise min(errors, key=lambda error: isinstance(error, PointStopped))
     return {mode: (list(points), [jobs[mode, point].result() for point in points]) for mode in ("sleep", "fast")}
 
 
