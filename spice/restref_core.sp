@@ -38,18 +38,27 @@ xq2 x c1 e2 vss restref_q2
 * 168 dummies give C1 the 192 collector junctions that Q2 puts on X; m= is fine here, since their spread carries nothing
 xdc1 c1 c1 c1 vss npn13G2 Nx=1 selft=0 m=168
 
-* ML, four stack units
-* 520 um a unit carries 25 pA at 54 mV (tt, 27 C), so ML sets I = 100 pA
+* ML, twelve stack units
+* 520 um a unit carries 15 pA at 54 mV (tt, 27 C, pre_layout=0), so ML sets I = 180 pA
+* Three times the current of four units cuts the PG pole and the base-current error threefold for 0.45 nW.
 * pre_layout=0 gives the overlap that the extraction gives, so schematic and layout carry the same current
 xml1 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 xml2 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 xml3 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 xml4 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml5 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml6 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml7 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml8 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml9 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml10 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml11 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
+xml12 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 
-* ML bank, 32 units
+* ML bank, 96 units
 * 5/10 um passes the FAST current of fast_hot within 20 uV and leaks under 0.1 % of I at 70 C when off
 xsml e2 fasth mlb vss sg13_hv_nmos w=5u l=10u
-xmlb vss mlb vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0 m=32
+xmlb vss mlb vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0 m=96
 
 * Q1 bank, switched as a diode
 * the switch carries 8/9 of the C1 current; its off leakage lifts QB1 until the bank takes it, so it is self-limiting

@@ -2,12 +2,15 @@
 
 .subckt restref_stack vdd vss pg vref fasth fastl s10
 
-* P3 at a quarter of P2
-* one 600 um2 unit, four 10 um devices in series as in P2
-xp3a p3x pg p3a vdd sg13_hv_pmos w=15u l=10u ng=2
-xp3b p3a pg p3b vdd sg13_hv_pmos w=15u l=10u ng=2
-xp3c p3b pg p3c vdd sg13_hv_pmos w=15u l=10u ng=2
-xp3d p3c pg vdd vdd sg13_hv_pmos w=15u l=10u ng=2
+* P3 at a twelfth of P2
+* 8.75/70 um, seven 10 um devices in series, keeps P3's 600 um2 and so its share of the spread
+xp3a p3x pg p3a vdd sg13_hv_pmos w=8.75u l=10u ng=1
+xp3b p3a pg p3b vdd sg13_hv_pmos w=8.75u l=10u ng=1
+xp3c p3b pg p3c vdd sg13_hv_pmos w=8.75u l=10u ng=1
+xp3d p3c pg p3d vdd sg13_hv_pmos w=8.75u l=10u ng=1
+xp3e p3d pg p3e vdd sg13_hv_pmos w=8.75u l=10u ng=1
+xp3f p3e pg p3f vdd sg13_hv_pmos w=8.75u l=10u ng=1
+xp3g p3f pg vdd vdd sg13_hv_pmos w=8.75u l=10u ng=1
 
 * P3 cascode, a diode from VREF
 * P3's drain sits at VREF plus a VSG, level with PG as P1's and P2's drains are, so its lowest device has no
@@ -18,7 +21,7 @@ xp3d p3c pg vdd vdd sg13_hv_pmos w=15u l=10u ng=2
 xc3 vref vref p3x vdd sg13_hv_pmos w=1u l=1u
 
 * twelve stack units at ML's density
-* each drops exactly the core's delta VBE, whatever the tunnelling law, because its current and width are both a quarter of ML's
+* each drops exactly the core's delta VBE, whatever the tunnelling law, because its current and width are both a twelfth of ML's
 xu1 s0 s1 s0 s0 sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 xu2 s1 s2 s1 s1 sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 xu3 s2 s3 s2 s2 sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
@@ -73,10 +76,10 @@ xsq3 s0 fasth q3b vss sg13_hv_nmos w=2u l=10u
 xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0
 
 * collector junction balance on VREF
-* a quarter of Q2's junctions, so P3 copies the collector current without X's leakage
-xdv vref vref vref vss npn13G2 Nx=1 selft=0 m=48
+* a twelfth of Q2's junctions, so P3 copies the collector current without X's leakage
+xdv vref vref vref vss npn13G2 Nx=1 selft=0 m=16
 xsdv vref fasth dvb vss sg13_hv_nmos w=1u l=10u
-xdvb dvb dvb dvb vss npn13G2 Nx=8 selft=0 m=48
+xdvb dvb dvb dvb vss npn13G2 Nx=8 selft=0 m=16
 
 * output MOS capacitor
 * 4 um2, about 20 fF, kept below the stack's own 50 fF so that settling stays set by the units
