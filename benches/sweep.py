@@ -41,8 +41,9 @@ MORE_STEPS = 4
 # several sweeps at once and counts each as one core; the main job sets SWEEP_JOBS to the core count.
 JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
 
-# run lengths scale with the oxide corner, since every unit time constant does
-PROCESS_SCALE = {"tt": 1.0, "ss": 6.0, "ff": 0.5, "sf": 1.0, "fs": 1.0}
+# run lengths scale with the PMOS overlap oxide of the corner, as the decks' own scale does
+# sf and fs move that oxide half as far as ff and ss do.
+PROCESS_SCALE = {"tt": 1.0, "ss": 6.0, "ff": 0.5, "sf": 0.5 ** 0.5, "fs": 6.0 ** 0.5}
 
 
 class PointStopped(MeasureError):

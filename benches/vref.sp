@@ -2,9 +2,10 @@
 .include ../spice/restref.sp
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
-* run length from the corner's unit time constant
-* slow_cold, the one corner at 1.6 V, settles about six times slower than the others
-.param scale = {vdd < 1.7 ? 6 : 1}
+* run length from the oxide corner, which scales every branch current and so every time constant
+* The kit's overlap oxide factor is 1.04 at ss and 0.96 at ff; ss runs six times and ff half as long as tt.
+.param oxide = {sg13g2_lv_pmos_toxovo}
+.param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
 .param tstop = {220m * scale}
 
 * supply ramp, FAST held low
