@@ -14,3 +14,41 @@ only after about 24 ms. The core's current first rose to 450 pA, then sagged to 
 between 1 and 9 ms while ML's capacitance discharged, and only then grew to its 544 pA FAST
 value. At slow_cold VREF reached 0.913 V at 3.7 ms and then fell to 0.64 V by 40 ms, and at
 fast_hot the first timepoint failed. The sleep power-up still went to VDD. Not kept.
+
+Analysis with the measured poles
+--------------------------------
+
+After the branch current was tripled, a FAST power-up of the schematic at commit e3b3ae1 (an
+experiment deck equal to the startup bench, with PG and G1 saved and the project's options) was
+read for its last decay at typical and slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PG decay envelope
+     - PG ring period
+     - VREF decay
+     - VREF within 1 %
+   * - typical
+     - 1.28 ms
+     - 2.8 ms
+     - 2.51 ms
+     - 13.9 ms
+   * - slow_cold
+     - 6.75 ms
+     - 15.7 ms
+     - 12.5 ms
+     - 158.6 ms
+
+Two time constants bound the row, and neither depends on the start-up. PG carries about 27 pF,
+and a 1 % error of VREF is about 1.5 % of P3's current, or about 0.5 mV on PG, so no preset can
+place PG closely enough and the last part of every FAST power-up decays with the mirror loop.
+That loop rings, so a second pole sits near its crossover, and its envelope decays with 1.28 ms
+at typical and 6.75 ms at slow_cold, against the hand estimate C_PG·n·VT/I of about 0.6 ms and
+3.3 ms (n = 1.4, with I of 1.7 nA and 0.27 nA from the settled supply current). Each leakage unit is also its own RC, and because both its
+conductance and its capacitance follow the width, the ninefold banks do not shorten it. VREF's
+last decay, 2.51 ms at typical and 12.5 ms at slow_cold, is that unit time constant. From a start
+10 % away, a decay of 2.51 ms needs 5.8 ms to reach 1 %, and 29 ms at slow_cold. A 2 ms FAST
+power-up therefore needs a mirror with less gate capacitance than the spread allows and a preset
+of VREF and every stack node within about 1 %, and is out of reach with this architecture.
