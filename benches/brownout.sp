@@ -1,5 +1,6 @@
 * restref brownout: sleep restart after a supply dip
 .include ../spice/restref.sp
+* Settled, VREF still wanders 0.2 to 0.3 mV at these tolerances, and a looser chgtol widens that.
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
 * dip and run length from the corner's unit time constant

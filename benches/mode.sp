@@ -1,5 +1,6 @@
 * restref mode: FAST, then sleep, then FAST again
 .include ../spice/restref.sp
+* Settled, VREF still wanders 0.2 to 0.3 mV in sleep and up to 1.3 mV in FAST at these tolerances.
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
 * edge times from the corner's unit time constant

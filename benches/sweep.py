@@ -18,6 +18,10 @@ from restref_measure import MeasureError, NotSettled  # noqa: E402
 from restref_measure.figures import box_tc_ppm, emit, line_pct_per_v  # noqa: E402
 from restref_measure.state import node_voltages, trace  # noqa: E402
 
+# power up coarse, then settle tight from the coarse run's last state
+# Once settled, the coarse run is about ten times cheaper but leaves VREF up to 2 mV off and wandering
+# by 1 to 2 mV, so its state only starts the tight runs, which are the ones judged.
+COARSE = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-15 reltol=1e-4 method=gear rshunt=1e16 interp"
 OPTIONS = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16 interp"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 # A singular first Newton step at the first operating point, which gmin stepping then solved, is ngspice's
@@ -32,6 +36,8 @@ SUPPLIES = [1.6, 1.8, 2.2, 2.6, 3.0, 3.3]
 RAMP = 10e-6
 
 # sleep settles on the 0.1 pF load, FAST on the ninefold stack
+# A tight part of STEP_SECONDS spans ten times the slowest sleep pole at typical (9 ms) and three and a
+# half times it at slow_cold (140 ms), which closes the 1 to 2 mV that the coarse power-up leaves.
 # The quiet band sits just above the 0.2 to 0.3 mV that a settled VREF still wanders in these transients.
 STEP_SECONDS = {"sleep": 0.08, "fast": 0.03}
 POWER_UP_SECONDS = {"sleep": 0.22, "fast": 0.06}
@@ -70,10 +76,10 @@ class Chain:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
-    def deck(self, name, temperature, supply_from, supply_to, seconds, state):
+    def deck(self, name, temperature, supply_from, supply_to, seconds, state, options=OPTIONS):
         header = re.sub(r"(?m)^\.temp .*$", f".temp {temperature:g}", self.header)
         fast_from, fast_to = (supply_from, supply_to) if self.mode == "fast" else (0.0, 0.0)
-        lines = [f"* restref {name}", header, f'.include "{self.netlist}"', f'.include "{ROOT}/spice/restref.sp"', OPTIONS,
+        lines = [f"* restref {name}", header, f'.include "{self.netlist}"', f'.include "{ROOT}/spice/restref.sp"', options,
                  f"vdd vdd 0 pwl(0 {supply_from:g} {RAMP:g} {supply_to:g})",
                  f"vfast fin 0 pwl(0 {fast_from:g} {RAMP:g} {fast_to:g})",
                  "rfast fin fast 10k",
@@ -90,12 +96,12 @@ class Chain:
                   ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, temperature, supply_from, supply_to, seconds, state=None):
+    def run(self, name, temperature, supply_from, supply_to, seconds, state=None, options=OPTIONS):
         if self.stop.is_set():
             raise PointStopped(f"{name}: not run, because another point failed")
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state))
+        deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state, options))
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
         text = failures(log.read_text(errors="replace"))
@@ -105,7 +111,18 @@ class Chain:
         return self.folder / f"{name}.raw"
 
     def settle(self, name, temperature, supply_from, supply_to, seconds, state=None):
-        """Run until VREF moves less than QUIET_VOLTS over the last third; return (vref, state)."""
+        """Run until VREF moves less than QUIET_VOLTS over the last third; return (vref, state).
+
+        A run from nothing powers up with COARSE first, and only the tight runs after it are judged.
+        """
+        # power up coarse
+        if state is None:
+            raw = self.run(f"{name}_coarse", temperature, supply_from, supply_to, seconds, None, COARSE)
+            state = node_voltages(raw, skip=DRIVEN)
+            supply_from = supply_to
+            seconds = STEP_SECONDS[self.mode]
+
+        # settle tight from the last state
         for attempt in range(MORE_STEPS + 1):
             raw = self.run(f"{name}_{attempt}", temperature, supply_from, supply_to, seconds, state)
             time, vref = trace(raw, "v(vref)")

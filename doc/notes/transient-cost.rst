@@ -14,9 +14,13 @@ step. Three changes set the present cost:
   the stack from VDD.
 
 With chgtol = 1e-18, in the experiment decks, a FAST power-up of 40 ms at typical took about 5 s of one core and 300 ms at slow_cold
-about 30 s. A sleep power-up is still costly, because the core takes about 20 ms at typical to
-pull PG down and the sleep stack settles slowly: 60 ms at fast_hot took 49 s.
+about 30 s. A sleep power-up is still costly, because once VREF has settled the step falls to about
+2.5 us (Tolerances of settled transients): 60 ms at fast_hot took 49 s.
 
 In the whole run of 2026-12-24 (chgtol = 1e-17, all eight cores busy) a sleep power-up of 220 ms
 at typical took about 4 minutes, and the slow_cold power-ups of 1.32 s did not finish within
 45 minutes.
+
+The sweeps now power up with ``chgtol = 1e-15`` and judge only a tight part run from that
+state. In the experiment decks of 2026-12-25, a sleep point at 70 C, typical, took 22 s for the
+coarse power-up and 100 s for the tight 80 ms, against 106 s for 80 ms of a tight settled tail.
