@@ -19,9 +19,9 @@ from restref_measure.figures import box_tc_ppm, emit, line_pct_per_v  # noqa: E4
 from restref_measure.state import node_voltages, trace  # noqa: E402
 
 # power up coarse, then settle tight from the coarse run's last state
-# Once settled, the coarse run is about ten times cheaper but leaves VREF up to 2 mV off and wandering
-# by 1 to 2 mV, so its state only starts the tight runs, which are the ones judged.
-COARSE = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-15 reltol=1e-4 method=gear rshunt=1e16 interp"
+# Once settled, the coarse run is about ten times cheaper, but VREF wanders by about 1 mV in it, so its
+# state only starts the tight runs, which are the ones judged.
+COARSE = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-16 reltol=1e-4 method=gear rshunt=1e16 interp"
 OPTIONS = ".option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16 interp"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 # A singular first Newton step at the first operating point, which gmin stepping then solved, is ngspice's
@@ -37,7 +37,7 @@ RAMP = 10e-6
 
 # sleep settles on the 0.1 pF load, FAST on the ninefold stack
 # A tight part of STEP_SECONDS spans ten times the slowest sleep pole at typical (9 ms) and three and a
-# half times it at slow_cold (140 ms), which closes the 1 to 2 mV that the coarse power-up leaves.
+# half times it at slow_cold (140 ms), which closes the millivolt or so that the coarse power-up leaves.
 # The quiet band sits just above the 0.2 to 0.3 mV that a settled VREF still wanders in these transients.
 STEP_SECONDS = {"sleep": 0.08, "fast": 0.03}
 POWER_UP_SECONDS = {"sleep": 0.22, "fast": 0.06}

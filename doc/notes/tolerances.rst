@@ -175,10 +175,10 @@ The starting states were made cheaply:
      - 442
      - 0.996914 V
      - reference
-     - under 0.2 mV
+     - not measured
    * -
      - 1e-15, 1e-4, 7
-     - 0.5 s
+     - 1.0 s
      - 216
      - 0
      - 441
@@ -270,12 +270,32 @@ transient whose settled part carries the figures. ``chgtol = 1e-16`` with ``trto
 nearly the same charge floor and gives the same result at 64 % of the cost at typical and 86 %
 at slow_cold, which is not worth a second set of options.
 
-The sweeps power up with ``chgtol = 1e-15`` and then run a tight part of the usual step length
-from the coarse run's last state. Only the tight parts are judged against the 0.3 mV band, and
-the first of them always runs. The tight part of 80 ms at typical and 480 ms at slow_cold is
-ten and three and a half of the slowest pole, enough to close the 1 to 2 mV that the coarse
-power-up leaves. A sleep point at 70 C, typical, then costs 122 s instead of about 4 minutes,
-and a sleep point at slow_cold about SCPOINT instead of about 40 minutes.
+The vref bench with these options (``signoff sim signoff/restref.toml vref --samples 0``,
+2026-12-25) took 251 s of wall time at typical and gave 0.997893 V, and 29.7 minutes at
+slow_cold for 0.928823 V. Of their timepoints, 66 % at typical and 75 % at slow_cold fall in the
+settled part, at a median step of 2.4 and 2.7 us, and VREF moved 0.35 and 0.34 mV over the last
+third.
+
+The sweeps power up with ``chgtol = 1e-16`` and then run a tight part of the usual step
+length from the coarse run's last state. Only the tight parts are judged against the 0.3 mV
+band, and the first of them always runs. The tight part of 80 ms at typical and 480 ms at
+slow_cold spans ten and three and a half times the slowest pole, enough to close the millivolt
+or so that the coarse power-up leaves. ``chgtol = 1e-15`` is hardly cheaper once settled,
+because its long steps need 16 to 28 iterations each, and it leaves more to close: a coarse sleep
+power-up of 1.32 s at slow_cold with it took 297 s (7,656 accepted, 2,312 rejected, 262,524
+iterations) and still wandered 8.3 mV over its last third. With ``chgtol = 1e-16`` the
+coarse sleep power-up took 27 s at typical (7,517 accepted, 2,969 rejected, 23,221 iterations,
+1.16 mV of wander) and 267 s at slow_cold (39,111 accepted, 15,303 rejected, 253,801
+iterations, 2.54 mV of wander).
+
+The tc sweep at typical with these options (``SWEEP_JOBS=1 signoff sim signoff/restref.toml tc
+--corner typical``, 2026-12-25) took 1,174 s of wall time for its 16 points. Each sleep point
+took 23 to 36 s coarse and 95 to 109 s tight, against 251 s for the tight power-up of the vref
+bench at typical. One point (40 C) needed a second tight part, at 0.311 mV. The sweep gave
+``tc.sleep_ppm`` = 93.7 ppm/C and ``tc.fast_ppm`` = 42.3 ppm/C, and its 70 C sleep point,
+1.003960 V, lies 0.011 mV from the experiment deck above. At slow_cold a sleep point should
+take about 267 s coarse and, from the tight tail above, about 15 minutes tight, against 29.7
+minutes for the tight power-up of the vref bench. The tc sweep at slow_cold was not run.
 
 Residual
 --------

@@ -21,6 +21,7 @@ In the whole run of 2026-12-24 (chgtol = 1e-17, all eight cores busy) a sleep po
 at typical took about 4 minutes, and the slow_cold power-ups of 1.32 s did not finish within
 45 minutes.
 
-The sweeps now power up with ``chgtol = 1e-15`` and judge only a tight part run from that
-state. In the experiment decks of 2026-12-25, a sleep point at 70 C, typical, took 22 s for the
-coarse power-up and 100 s for the tight 80 ms, against 106 s for 80 ms of a tight settled tail.
+The sweeps now power up with ``chgtol = 1e-16`` and judge only a tight part run from that
+state (Tolerances of settled transients). The tc sweep at typical (2026-12-25, one point at a
+time) took 23 to 36 s for each coarse sleep power-up and 95 to 109 s for each tight part of
+80 ms, against 251 s for the tight sleep power-up of the vref bench.
