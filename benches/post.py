@@ -10,6 +10,7 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 EDGE_GUARD = 0.2e-3
+PULL = "@n.xdut.xstartup.xpull.nsg13_hv_nmos"
 sys.path.insert(0, str(ROOT))
 
 from restref_measure import MeasureError  # noqa: E402
@@ -36,13 +37,33 @@ def overshoot_pct(volts):
     return 100.0 * max(0.0, float(numpy.max(volts)) - volts[-1]) / volts[-1]
 
 
+def release_time(time, current):
+    """When the start-up's pull on PG last falls through a hundredth of its peak."""
+    magnitude = numpy.abs(current)
+    peak = float(numpy.max(magnitude))
+    if peak <= 0.0:
+        raise MeasureError("the start-up never pulls PG")
+    above = numpy.flatnonzero(magnitude >= 0.01 * peak)
+    last = above[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the start-up still pulls PG at the end of the run")
+
+    # interpolate the crossing on a log scale, since the pull falls exponentially
+    level = numpy.log(0.01 * peak)
+    low, high = numpy.log(max(magnitude[last + 1], 1e-30)), numpy.log(magnitude[last])
+    share = (high - level) / (high - low) if high > low else 0.0
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
 def vref(folder):
-    traces = read_traces(folder / "vref.raw", ["v(vref)"])
+    pull = device_current(PULL, "ids")
+    traces = read_traces(folder / "vref.raw", ["v(vref)", pull])
     time, volts = traces["time"], traces["v(vref)"]
     settle = settling_time(time, volts, 0.0)
     emit("vref_v", volts[-1])
     emit("settle_ms", 1e3 * settle)
     emit("peak_pct", overshoot_pct(volts))
+    emit("release_ms", 1e3 * release_time(time, traces[pull]))
 
 
 def power(folder):
@@ -79,10 +100,12 @@ def startup(folder):
     nodes = ["v(vref)", "v(xdut.xcore.e2)", "v(xdut.xcore.mlb)"]
     nodes += [stack_node(index) for index in range(12)]
     nodes += [f"v(xdut.xcore.xstack.b{index})" for index in range(1, 13)]
-    traces = read_traces(folder / "startup.raw", nodes)
+    pull = device_current(PULL, "ids")
+    traces = read_traces(folder / "startup.raw", nodes + [pull])
     time, volts = traces["time"], traces["v(vref)"]
     emit("fast_ms", 1e3 * settling_time(time, volts, 0.0))
     emit("peak_pct", overshoot_pct(volts))
+    emit("release_ms", 1e3 * release_time(time, traces[pull]))
 
     # largest gate-to-well voltage of any leakage unit
     stack = [traces[stack_node(index)] for index in range(12)] + [volts]

@@ -19,6 +19,7 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 .tran 10u {tstop} 0 {tstop / 150}
 .control
 save v(vref) i(vdd)
+save @n.xdut.xstartup.xpull.nsg13_hv_nmos[ids]
 run
 write vref.raw
 .endc
