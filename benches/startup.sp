@@ -21,7 +21,7 @@ save v(xdut.xcore.xstack.s0) v(xdut.xcore.xstack.s1) v(xdut.xcore.xstack.s2) v(x
 save v(xdut.xcore.xstack.s6) v(xdut.xcore.xstack.s7) v(xdut.xcore.xstack.s8) v(xdut.xcore.xstack.s9) v(xdut.xcore.s10) v(xdut.xcore.xstack.s11)
 save v(xdut.xcore.xstack.b1) v(xdut.xcore.xstack.b2) v(xdut.xcore.xstack.b3) v(xdut.xcore.xstack.b4) v(xdut.xcore.xstack.b5) v(xdut.xcore.xstack.b6)
 save v(xdut.xcore.xstack.b7) v(xdut.xcore.xstack.b8) v(xdut.xcore.xstack.b9) v(xdut.xcore.xstack.b10) v(xdut.xcore.xstack.b11) v(xdut.xcore.xstack.b12)
-save @n.xdut.xstartup.xpull.nsg13_hv_nmos[ids]
+save @n.xdut.xstartup.xpull.nsg13_hv_nmos[ids] i(vdd)
 run
 write startup.raw
 .endc

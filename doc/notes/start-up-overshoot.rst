@@ -35,7 +35,9 @@ PG down at a current that ML limits. The mirrors therefore never run far above t
 current, and VREF rises from below. The follower is a source follower from SU, so it stops by
 itself once G1 is a threshold below SU, and the kill from VREF ends it for good.
 
-The price is time. The core pulls PG down at only a few times its own current, so a sleep
-power-up spends about 20 ms at typical and about 100 ms at slow_cold before VREF moves. The
-vref and startup benches print the peak of VREF above its settled value (``peak_pct``), and the
+The price was time. The core pulls PG down at no more than about its own current, so a sleep
+power-up spent about 15 ms at typical and about 250 ms at slow_cold before VREF moved. The
+follower and the kill are kept, and a pull on PG that stops on the mirror current now carries PG
+to just above its operating point (see Start-up slewed PG at the core's current). The vref and
+startup benches print the peak of VREF above its settled value (``peak_pct``), and the
 ``vref_peak`` and ``fast_peak`` rows hold it under 1 %.

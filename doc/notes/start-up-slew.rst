@@ -1,0 +1,124 @@
+Start-up slewed PG at the core's current
+========================================
+
+The start-up carries PG, the gate of the P1 and P2 mirror, from VDD to just above its operating
+point with a current well above the core's, and then lets the core finish. It contains three
+parts:
+
+- A reference current from G1 through one small thin-oxide tunnelling unit into a long hv
+  NMOS diode (Q). It is enabled by SU, the node that the kick capacitor lifts at power-up, and it
+  follows the core's current over the corners, because the core's current is set by the same
+  tunnelling law in ML.
+- A pull from PG, a short hv NMOS that copies the reference about 500 times, in series with a
+  small hv PMOS gated by D.
+- A detector, a small hv PMOS on PG that copies the mirror current into D against a sink equal to
+  the reference. Once the mirror reaches about half its final current, D rises to VDD and the
+  pull stops.
+
+PG is therefore left above its operating point, and the core carries it the rest of the way
+from below its final current, so VREF still rises from below. The injector into G1 and the kill
+from VREF work as before, and once SU is low the reference, the pull and the detector carry
+femtoamperes at typical.
+
+Cause
+-----
+
+The earlier start-up only lifted G1, so PG was pulled down by the core's own Q2, at a current
+that ML limits. At slow_cold that is about 16 pA against the 27 pF on PG, because the injector
+is weak at 0 C and holds G1 at only 0.78 V. PG fell at under 1 mV/ms, and the sleep power-up
+spent its first 250 ms slewing PG before VREF moved. A pull on PG must still stop above the
+operating point, since every millivolt of PG below it is 2.5 % of mirror current, which P3 puts
+onto VREF for as long as the slow stack needs to discharge it (see Start-up drove VREF to VDD).
+The kill from VREF cannot time that stop, because VREF follows the stack with a time constant
+of about 10 ms at typical.
+
+Fix
+---
+
+The pull now stops on the mirror current itself, through the detector on D. The reference from
+G1 leaves the unit at most G1 less a VGS (0.88 V at fast_hot), within the 1.1 V that a
+thin-oxide device may see. Before the detector is released, D is held high for the first few
+milliseconds because the supply ramp turns the detector on, so the pull only starts once the
+sink has pulled D down. The time at which the pull falls below a hundredth of its peak is
+printed as ``release_ms`` by the vref and startup benches (rows ``sleep_release`` and
+``fast_release``).
+
+The table gives the probes of a slow_cold sleep power-up (ss, 1.6 V, 0 C) before and after the
+change. Each column pair comes from an experiment deck with the vref bench's netlist, options
+gmin=1e-18 abstol=1e-16 chgtol=1e-15 reltol=1e-4 method=gear rshunt=1e16, a maximum step of
+4 ms and 1.32 s of run, on 2026-12-25 (runs s0 and s1). With these options VREF still wanders by
+about 7 mV after settling, so the times give its first crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - PG before
+     - PG after
+     - G1 before
+     - G1 after
+     - SU before
+     - SU after
+     - VREF before
+     - VREF after
+   * - 1 ms
+     - 1.579 V
+     - 1.580 V
+     - 0.750 V
+     - 0.700 V
+     - 1.459 V
+     - 1.398 V
+     - 0.130 V
+     - 0.130 V
+   * - 10 ms
+     - 1.570 V
+     - 1.180 V
+     - 0.782 V
+     - 0.780 V
+     - 1.459 V
+     - 1.398 V
+     - 0.114 V
+     - 0.114 V
+   * - 100 ms
+     - 1.417 V
+     - 1.154 V
+     - 0.782 V
+     - 0.869 V
+     - 1.455 V
+     - 0 V
+     - 0.085 V
+     - 0.691 V
+   * - 200 ms
+     - 1.246 V
+     - 1.154 V
+     - 0.786 V
+     - 0.869 V
+     - 1.451 V
+     - 0 V
+     - 0.092 V
+     - 0.895 V
+   * - 300 ms
+     - 1.156 V
+     - 1.154 V
+     - 0.865 V
+     - 0.869 V
+     - 0 V
+     - 0 V
+     - 0.540 V
+     - 0.922 V
+   * - 400 ms
+     - 1.154 V
+     - 1.154 V
+     - 0.869 V
+     - 0.869 V
+     - 0 V
+     - 0 V
+     - 0.869 V
+     - 0.929 V
+
+After the change the pull carries PG from 1.58 V to 1.18 V between 4 and 8 ms at about 0.6 nA,
+against the core's 16 pA, and lets go at 8.4 ms with the mirror at half its final 30 pA. The core
+then takes PG the last 26 mV in about 100 ms. VREF first reaches half its final value at 64 ms
+instead of 290 ms, and 99 % of it at 282 ms instead of 512 ms. The rest of the time is the stack,
+which settles with a time constant of about 55 ms at slow_cold. Each run took about 270 s of one
+core (about 7,700 accepted and 2,400 rejected timepoints, 255,000 iterations).
