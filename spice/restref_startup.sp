@@ -19,7 +19,8 @@ xkill su vref vss vss sg13_hv_nmos w=1u l=1u
 xinject vdd su g1 vss sg13_hv_nmos w=0.3u l=10u
 
 * reference current from G1
-* The injector holds G1 below 1.3 V, so the thin-oxide unit never has more than G1 less a VGS across it.
+* G1 sits a VGS and a VBE above VSS, under 1.3 V at every corner, so the thin-oxide unit never sees more than
+* G1 less a VGS.
 * A tunnelling unit like ML, it follows the core's current over the corners (about 5 pA at typical, 1 pA at slow_cold).
 * long, so that with SU low it leaks femtoamperes out of G1
 xen g1 su u vss sg13_hv_nmos w=0.3u l=10u
@@ -36,11 +37,11 @@ xdet d pg vdd vdd sg13_hv_pmos w=5u l=10u
 xsink d q vss vss sg13_hv_nmos w=0.15u l=10u
 
 * pull on PG
-* A current of about 500 times the reference carries PG down at some 30 times the core's own pull, and stops
-* as D rises, so PG is left above its operating point and the core finishes from below its final current.
+* About 500 times the reference carries PG down at ten times the core's own pull at typical and thirty times at
+* slow_cold. It stops as D rises, so PG is left above its operating point and the core finishes from below.
 * 0.25 um2 keeps the charge that D must swing small, so the stop follows PG within a fraction of a millisecond
 xstop pg d p vdd sg13_hv_pmos w=0.5u l=0.5u
-* 7.2 um2 on Q, so Q still rises within a few milliseconds on the reference current
+* 7.2 um2 keeps the charge on Q within what the reference supplies in a few milliseconds
 xpull p q vss vss sg13_hv_nmos w=3.6u l=2u
 
 .ends restref_startup
