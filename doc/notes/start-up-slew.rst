@@ -37,9 +37,10 @@ Fix
 
 The pull now stops on the mirror current itself, through the detector on D. The reference from
 G1 leaves the unit at most G1 less a VGS (0.88 V at fast_hot), within the 1.1 V that a
-thin-oxide device may see. Before the detector is released, D is held high for the first few
-milliseconds because the supply ramp turns the detector on, so the pull only starts once the
-sink has pulled D down. The time at which the pull falls below a hundredth of its peak is
+thin-oxide device may see. The supply ramp turns the detector on while PG lags VDD, so D starts
+high and the pull only begins once the sink has pulled D down, after about 4 ms at slow_cold.
+When you resize P2 or ML, scale the detector with P2 and the reference unit with ML, so that the
+pull still stops at about half the final current. The time at which the pull falls below a hundredth of its peak is
 printed as ``release_ms`` by the vref and startup benches (rows ``sleep_release`` and
 ``fast_release``).
 
@@ -116,9 +117,37 @@ about 7 mV after settling, so the times give its first crossing.
      - 0.869 V
      - 0.929 V
 
-After the change the pull carries PG from 1.58 V to 1.18 V between 4 and 8 ms at about 0.6 nA,
+After the change the pull carries PG from 1.58 V to 1.18 V between 3 and 8 ms at 0.5 to 2.8 nA,
 against the core's 16 pA, and lets go at 8.4 ms with the mirror at half its final 30 pA. The core
 then takes PG the last 26 mV in about 100 ms. VREF first reaches half its final value at 64 ms
 instead of 290 ms, and 99 % of it at 282 ms instead of 512 ms. The rest of the time is the stack,
 which settles with a time constant of about 55 ms at slow_cold. Each run took about 270 s of one
-core (about 7,700 accepted and 2,400 rejected timepoints, 255,000 iterations).
+core (about 7,700 accepted and 2,400 rejected timepoints, 255,000 iterations). Note that a FAST
+power-up at slow_cold with chgtol=1e-15 stopped at 4.2 ms with a timestep too small on Q1, and
+ran with chgtol=1e-16.
+
+The project benches, run with ``signoff sim`` at the project's options on 2026-12-25, give the
+figures below before (commit 4a6c712) and after the change. At fast_hot the core starts during
+the supply ramp, so the pull lets go within 0.05 ms, and the sleep power-up there settles in
+8.5 ms with a peak of 0.004 %. After a 100 us dip to 0.5 V at typical, VREF returns from below
+to within 0.075 mV of its value before the dip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Before
+     - After
+   * - vref, typical
+     - ``settle_ms``, ``peak_pct``, ``release_ms``
+     - 59.0 ms, 0.017 %
+     - 48.2 ms, 0.009 %, 0.90 ms
+   * - startup, typical
+     - ``fast_ms``, ``peak_pct``, ``release_ms``
+     - 13.8 ms, 0.030 %
+     - 12.6 ms, 0.036 %, 0.81 ms
+   * - startup, fast_hot
+     - ``fast_ms``, ``peak_pct``, ``release_ms``
+     - 2.61 ms, 0.016 %
+     - 2.38 ms, 0.042 %, 0.017 ms
