@@ -17,8 +17,7 @@ parts:
 
 PG is therefore left above its operating point, and the core carries it the rest of the way
 from below its final current, so VREF still rises from below. The injector into G1 and the kill
-from VREF work as before, and once SU is low the reference, the pull and the detector carry
-femtoamperes at typical.
+from VREF work as before.
 
 Cause
 -----
@@ -130,7 +129,9 @@ The project benches, run with ``signoff sim`` at the project's options on 2026-1
 figures below before (commit 4a6c712) and after the change. At fast_hot the core starts during
 the supply ramp, so the pull lets go within 0.05 ms, and the sleep power-up there settles in
 8.5 ms with a peak of 0.004 %. After a 100 us dip to 0.5 V at typical, VREF returns from below
-to within 0.075 mV of its value before the dip.
+to within 0.075 mV of its value before the dip, and the sleep power at typical stays 0.707 nW,
+as before, because the start-up carries femtoamperes there once released. At fast_hot the
+drain junction of the stop device leaks 2.6 pA from its well at VDD through the pull.
 
 .. list-table::
    :header-rows: 1
