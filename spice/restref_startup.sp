@@ -31,7 +31,7 @@ xq q q vss vss sg13_hv_nmos w=0.15u l=10u
 
 * mirror current detector
 * D rises once the detector's copy of the mirror current passes the reference, about half the final current.
-* 50 um2 adds 0.2 % to the gate on PG
+* 50 um2 adds under 1 % to the mirror gate on PG
 xdet d pg vdd vdd sg13_hv_pmos w=5u l=10u
 * equal to the reference diode, so D sinks the reference current
 xsink d q vss vss sg13_hv_nmos w=0.15u l=10u
