@@ -133,6 +133,10 @@ to within 0.075 mV of its value before the dip, and the sleep power at typical s
 as before, because the start-up carries femtoamperes there once released. At fast_hot the
 drain junction of the stop device leaks 2.6 pA from its well at VDD through the pull.
 
+At the project's options the vref bench at slow_cold took 38 minutes of one core after the
+change. It settles in 270 ms with a peak of 0.024 % and lets go at 8.4 ms, and its VREF follows
+run s1 within 2 mV from 50 ms on. The run before the change was not repeated at these options.
+
 The startup bench at slow_cold gives no figures, before or after, because VREF still moves by
 1.5 mV (before) and 1.7 mV (after) peak to peak over the last 150 ms of its 450 ms run, against a
 band of 0.93 mV. In that run the pull lets go at 9.3 ms, and VREF first comes within 1 % of its
