@@ -39,9 +39,9 @@ G1 leaves the unit at most G1 less a VGS (0.88 V at fast_hot), within the 1.1 V 
 thin-oxide device may see. The supply ramp turns the detector on while PG lags VDD, so D starts
 high and the pull only begins once the sink has pulled D down, after about 4 ms at slow_cold.
 When you resize P2 or ML, scale the detector with P2 and the reference unit with ML, so that the
-pull still stops at about half the final current. The time at which the pull falls below a hundredth of its peak is
-printed as ``release_ms`` by the vref and startup benches (rows ``sleep_release`` and
-``fast_release``).
+pull still stops at about half the final current. The time at which the pull falls below a
+hundredth of its peak is printed as ``release_ms`` by the vref and startup benches (rows
+``sleep_release`` and ``fast_release``).
 
 The table gives the probes of a slow_cold sleep power-up (ss, 1.6 V, 0 C) before and after the
 change. Each column pair comes from an experiment deck with the vref bench's netlist, options
@@ -126,21 +126,7 @@ power-up at slow_cold with chgtol=1e-15 stopped at 4.2 ms with a timestep too sm
 ran with chgtol=1e-16.
 
 The project benches, run with ``signoff sim`` at the project's options on 2026-12-25, give the
-figures below before (commit 4a6c712) and after the change. At fast_hot the core starts during
-the supply ramp, so the pull lets go within 0.05 ms, and the sleep power-up there settles in
-8.5 ms with a peak of 0.004 %. After a 100 us dip to 0.5 V at typical, VREF returns from below
-to within 0.075 mV of its value before the dip, and the sleep power at typical stays 0.707 nW,
-as before, because the start-up carries femtoamperes there once released. At fast_hot the
-drain junction of the stop device leaks 2.6 pA from its well at VDD through the pull.
-
-At the project's options the vref bench at slow_cold took 38 minutes of one core after the
-change. It settles in 270 ms with a peak of 0.024 % and lets go at 8.4 ms, and its VREF follows
-run s1 within 2 mV from 50 ms on. The run before the change was not repeated at these options.
-
-The startup bench at slow_cold gives no figures, before or after, because VREF still moves by
-1.5 mV (before) and 1.7 mV (after) peak to peak over the last 150 ms of its 450 ms run, against a
-band of 0.93 mV. In that run the pull lets go at 9.3 ms, and VREF first comes within 1 % of its
-last value at 119 ms instead of 158 ms.
+figures below before (commit 4a6c712) and after the change.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +147,22 @@ last value at 119 ms instead of 158 ms.
      - ``fast_ms``, ``peak_pct``, ``release_ms``
      - 2.61 ms, 0.016 %
      - 2.38 ms, 0.042 %, 0.017 ms
+
+At fast_hot the core starts during the supply ramp, so the pull lets go within 0.05 ms, and the
+sleep power-up there settles in 8.5 ms with a peak of 0.004 %. Note that the supply ramp couples
+Q up through the gate of the reference unit, so the pull draws up to 0.3 uA for about 10 us at
+fast_hot (18 nA at 0.1 ms at typical) before the detector can act. None of these power-ups
+overshoots from it. After a 100 us dip to 0.5 V at
+typical, VREF returns from below to within 0.075 mV of its value before the dip, and the sleep
+power at typical stays 0.707 nW, as before, because the start-up carries femtoamperes there once
+released. At fast_hot the drain junction of the stop device leaks 2.6 pA from its well at VDD
+through the pull.
+
+At the project's options the vref bench at slow_cold took 38 minutes of one core after the
+change. It settles in 270 ms with a peak of 0.024 % and lets go at 8.4 ms, and its VREF follows
+run s1 within 2 mV from 50 ms on. The run before the change was not repeated at these options.
+
+The startup bench at slow_cold gives no figures, before or after, because VREF still moves by
+1.5 mV (before) and 1.7 mV (after) peak to peak over the last 150 ms of its 450 ms run, against
+a band of 0.93 mV. In that run the pull lets go at 9.3 ms, and VREF first comes within 1 % of
+its last value at 119 ms instead of 158 ms.
