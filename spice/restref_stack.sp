@@ -76,51 +76,12 @@ xsq3 s0 fasth q3b vss sg13_hv_nmos w=2u l=10u
 xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0
 
 * collector junction balance on VREF
-* A twelfth of Q2's junctions, so P3 copies the collector current without X's leakage. Base and emitter sit on VSS,
-* so each dummy takes the collector-base leakage that Q2 has at its VCB of 0.2 to 0.35 V as well as the substrate
-* leakage: with the base on VREF the stack ran 0.5 % above ML's density at typical.
-xdv vref vss vss vss npn13G2 Nx=1 selft=0 m=16
+* A twelfth of Q2's junctions, so P3 copies the collector current without X's substrate leakage. The collector-base
+* leakage is left out: with base and emitter on VSS the dummies took it at VCB = 1 V, while Q2's VCB falls to 25 mV
+* at 70 C, and the stack ran 5.9 % below ML's density at typical and 70 C.
+xdv vref vref vref vss npn13G2 Nx=1 selft=0 m=16
 xsdv vref fasth dvb vss sg13_hv_nmos w=1u l=10u
-xdvb dvb vss vss vss npn13G2 Nx=8 selft=0 m=16
-
-* base-current replica at Q2's density
-* PR passes a 24th of P2's current into eight units, so their base current is a 24th of Q2's
-* 2.4 um, not 2.5 um, because a narrow hv PMOS passes more per micrometre than P2's 10 um fingers: 2.5 um ran 3.6 %
-* over the ratio at typical and 4.7 % at slow_cold
-xpra prx pg pra vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xprb pra pg prb vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xprc prb pg prc vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xprd prc pg vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xqr prx rb vss vss restref_qr
-
-* replica base follower, into the feed mirror
-* at the base follower's density, so the replica sits at Q2's VCB
-xnr rd prx rb vss sg13_hv_nmos w=1u l=10u
-
-* replica bank, eight times PR into eight Nx = 8 units
-* The bank has its own feed and follower, switched at PR's source, so nothing leaks into RB in sleep: a base switch
-* from RB leaked 0.18 pA at fast_hot, 73 % of the replica's base current.
-xsprb prs fastl vdd vdd sg13_hv_pmos w=2u l=10u
-xprba rbc pg prba prs sg13_hv_pmos w=19.2u l=10u ng=8
-xprbb prba pg prbb prs sg13_hv_pmos w=19.2u l=10u ng=8
-xprbc prbb pg prbc prs sg13_hv_pmos w=19.2u l=10u ng=8
-xprbd prbc pg prs prs sg13_hv_pmos w=19.2u l=10u ng=8
-xqrb rbc rbb vss vss npn13G2 Nx=8 selft=0 m=8
-xnrb rdb rbc rbb vss sg13_hv_nmos w=4u l=5u
-
-* bank follower's drain switched
-* Off at VGS = 0, the follower still passed 1.5 pA into RD at fast_hot, six times the replica's base current.
-xsnrb rdb fastl rd vdd sg13_hv_pmos w=1u l=1u
-
-* bank collectors and bases held at VSS in sleep
-* with RBC left free, the feed switch's off current lifted it and the bank follower passed 31 pA into RD at fast_hot
-xsqrc rbc fastl vss vss sg13_hv_nmos w=1u l=0.45u
-xsqrp rbb fastl vss vss sg13_hv_nmos w=1u l=0.45u
-
-* base-current feed into VREF at twice the replica's
-* the stack then carries Q2's emitter current over twelve, as ML does
-xpf rd rd vdd vdd sg13_hv_pmos w=1u l=10u
-xpfo vref rd vdd vdd sg13_hv_pmos w=1u l=10u m=2
+xdvb dvb dvb dvb vss npn13G2 Nx=8 selft=0 m=16
 
 * output MOS capacitor
 * 4 um2, about 20 fF, kept below the stack's own 50 fF so that settling stays set by the units
