@@ -38,10 +38,12 @@ xn2 pg g1 x vss sg13_hv_nmos w=80u l=1u ng=4
 * was 22 mV there and I_C1 ran 0.7 % above I_C2.
 xnb vdd c1 base vss sg13_hv_nmos w=4u l=1u
 
-* start-up path from G1 to the base
-* The start-up injector lifts G1 only to about VDD - 0.75 V, two VGS above the base, so at slow_cold Q2 drew too little
-* to pull PG down. This PMOS is on while VREF is low and off once VREF reaches G1, because its gate is on VREF.
-xsb base vref g1 g1 sg13_hv_pmos w=1u l=2u
+* start-up path from C1 to the base
+* The start-up injector lifts G1 only to about VDD - 0.75 V, two VGS above the base, so at slow_cold Q2 drew too
+* little to pull PG down and VREF stayed at 0.09 V for over a second. This PMOS is on while VREF is low and off once
+* VREF passes C1. Taken from G1 instead, it stayed on in FAST at 0 C, where G1 sits 0.4 V above VREF, and took 7 %
+* of P1's current at slow_cold.
+xsb base vref c1 c1 sg13_hv_pmos w=4u l=1u
 
 * Q1, Q2 at 1:8
 xq1 c1 base vss vss restref_q1
