@@ -43,7 +43,8 @@ xnb vdd c1 base vss sg13_hv_nmos w=4u l=1u
 * little to pull PG down and VREF stayed at 0.09 V for over a second. This PMOS is on while VREF is low and off once
 * VREF passes C1. Taken from G1 instead, it stayed on in FAST at 0 C, where G1 sits 0.4 V above VREF, and took 7 %
 * of P1's current at slow_cold.
-xsb base vref c1 c1 sg13_hv_pmos w=4u l=1u
+xsb sbm vref g1 g1 sg13_hv_pmos w=1u l=10u
+xsb2 base vref sbm g1 sg13_hv_pmos w=1u l=10u
 
 * Q1, Q2 at 1:8
 xq1 c1 base vss vss restref_q1
