@@ -33,16 +33,15 @@ xn2 pg g1 x vss sg13_hv_nmos w=80u l=1u ng=4
 
 * base follower from C1
 * It carries only the base current, drawn from VDD, so P1 feeds Q1's collector alone and I_C1 equals I_C2 at every
-* beta. Its VGS is VCB of Q1 and Q2, and 4/1 um keeps it above 0.1 V at fast_hot, where the collector-base leakage
-* (0.1 pA a unit at 70 C) is then nearly saturated and the same in every device that shares it. With 40/0.5 um, VCB
-* was 22 mV there and I_C1 ran 0.7 % above I_C2.
+* beta. Its VGS is VCB of Q1 and Q2, 0.33 V at typical. At 70 C the collector-base leakage (0.1 pA a unit) exceeds
+* the base current, the follower carries almost nothing and VCB falls to 25 to 65 mV.
 xnb vdd c1 base vss sg13_hv_nmos w=4u l=1u
 
-* start-up path from C1 to the base
+* start-up path from G1 to the base
 * The start-up injector lifts G1 only to about VDD - 0.75 V, two VGS above the base, so at slow_cold Q2 drew too
-* little to pull PG down and VREF stayed at 0.09 V for over a second. This PMOS is on while VREF is low and off once
-* VREF passes C1. Taken from G1 instead, it stayed on in FAST at 0 C, where G1 sits 0.4 V above VREF, and took 7 %
-* of P1's current at slow_cold.
+* little to pull PG down and VREF stayed at 0.09 V for over a second. The path is on while VREF is low. It is long,
+* because in FAST at 0 C G1 sits 0.45 V above VREF: at 1/2 um it took 7 % of P1's current at slow_cold, and it
+* still takes 0.9 %. Taken from C1 it was too weak for a FAST power-up at 0 C.
 xsb sbm vref g1 g1 sg13_hv_pmos w=1u l=10u
 xsb2 base vref sbm g1 sg13_hv_pmos w=1u l=10u
 
