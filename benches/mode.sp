@@ -7,11 +7,11 @@
 * The kit's overlap oxide factor is 1.04 at ss and 0.96 at ff; ss runs six times and ff half as long as tt.
 .param oxide = {sg13g2_lv_pmos_toxovo}
 .param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
-.param tsleep = {90m * scale}
-* The sleep part is 400 ms: after the FAST-to-sleep edge the stack ladder, with each off bank's gate on its
-* node, settles its last millivolt with a time constant of about 100 ms at typical, and 250 ms left 1 mV of it.
-.param tfast = {tsleep + 400m * scale}
-.param tstop = {tfast + 100m * scale}
+.param tsleep = {50m * scale}
+* The sleep part is 200 ms, about four times the 45 ms in which VREF comes back within 1 % at typical, because the
+* off banks' gates then still discharge into the stack for tens of milliseconds.
+.param tfast = {tsleep + 200m * scale}
+.param tstop = {tfast + 60m * scale}
 
 * supply ramp with FAST high, FAST edges of 10 ns through 10 kOhm
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -26,10 +26,9 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 .tran 10u {tstop} 0 {tstop / 1000}
 .control
 save v(vref) v(fast)
-save @q.xdut.xcore.xq1.xq1.qnpn13g2[ic] @q.xdut.xcore.xq1.xq1.qnpn13g2[ib]
-save @q.xdut.xcore.xq2.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.xq1.qnpn13g2[ib]
-save @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ib]
-save @q.xdut.xcore.xq2b.qnpn13g2[ic] @q.xdut.xcore.xq2b.qnpn13g2[ib]
+save @q.xdut.xcore.xq1.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.xq1.qnpn13g2[ic]
+save @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq2b.qnpn13g2[ic]
+save @n.xdut.xcore.xml1.nsg13_lv_pmos[ige] @n.xdut.xcore.xstack.xu6.nsg13_lv_pmos[ige]
 run
 write mode.raw
 .endc

@@ -70,7 +70,8 @@ def power(folder):
     traces = read_traces(folder / "power.raw", ["v(vref)", "i(vdd)", "v(vdd)"])
     time, volts, current, supply = traces["time"], traces["v(vref)"], traces["i(vdd)"], traces["v(vdd)"]
     settling_time(time, volts, 0.0)
-    emit("sleep_nw", -1e9 * average(time, current * supply, time[-1] - 0.1, time[-1]))
+    # average over the last third, which the settled check has just judged
+    emit("sleep_nw", -1e9 * average(time, current * supply, time[-1] * 2 / 3, time[-1]))
 
 
 def brownout(folder):
@@ -130,11 +131,15 @@ def edges(time, level, threshold):
     return falling[0], rising[0]
 
 
+ML_UNIT = "@n.xdut.xcore.xml1.nsg13_lv_pmos"
+STACK_UNIT = "@n.xdut.xcore.xstack.xu6.nsg13_lv_pmos"
+
+
 def mode(folder):
     devices = {"q1": "xq1.xq1", "q2": "xq2.xq1", "q1_bank": "xq1b", "q2_bank": "xq2b"}
-    names = {(device, pin): device_current(f"@q.xdut.xcore.{path}.qnpn13g2", pin)
-             for device, path in devices.items() for pin in ("ic", "ib")}
-    traces = read_traces(folder / "mode.raw", ["v(vref)", "v(fast)"] + list(names.values()))
+    names = {device: device_current(f"@q.xdut.xcore.{path}.qnpn13g2", "ic") for device, path in devices.items()}
+    units = {"ml": device_current(ML_UNIT, "ige"), "stack": device_current(STACK_UNIT, "ige")}
+    traces = read_traces(folder / "mode.raw", ["v(vref)", "v(fast)"] + list(names.values()) + list(units.values()))
     time, volts = traces["time"], traces["v(vref)"]
     to_sleep, to_fast = edges(time, traces["v(fast)"], 0.5 * numpy.max(traces["v(fast)"]))
 
@@ -156,18 +161,18 @@ def mode(folder):
     emit("dip_fast_mv", 1e3 * (fast - numpy.min(into_fast)))
     emit("recover_fast_ms", 1e3 * recover_fast)
 
-    # base current share at C1
+    # base-current residuals at the end of each settled window
+    # Q1 against Q2 collector current, and a stack unit's current against an ML unit's, each in percent.
     # Bank currents are the whole bank's, since each bank is one instance with m.
-    def pin(device, which, when):
-        return value_at(time, traces[names[(device, which)]], when)
+    def pin(name, when):
+        return value_at(time, traces[name], when)
 
     counts = {"q1": 24, "q2": 192, "q1_bank": 1, "q2_bank": 1}
     for label, when, suffixes in (("sleep", to_fast - EDGE_GUARD, ("",)), ("fast", time[-1], ("", "_bank"))):
-        base = collector = 0.0
-        for suffix in suffixes:
-            base += sum(counts[device + suffix] * pin(device + suffix, "ib", when) for device in ("q1", "q2"))
-            collector += counts["q1" + suffix] * pin("q1" + suffix, "ic", when)
-        emit(f"base_share_{label}_pct", 100.0 * base / (base + collector))
+        collector = {device: sum(counts[device + suffix] * pin(names[device + suffix], when) for suffix in suffixes)
+                     for device in ("q1", "q2")}
+        emit(f"collector_{label}_pct", 100.0 * (collector["q1"] / collector["q2"] - 1.0))
+        emit(f"density_{label}_pct", 100.0 * (pin(units["stack"], when) / pin(units["ml"], when) - 1.0))
 
 
 def main():

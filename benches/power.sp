@@ -3,6 +3,11 @@
 * Settled, VREF still wanders 0.2 to 0.3 mV at these tolerances, and a looser chgtol widens that.
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
+* run length from the oxide corner, as in the vref bench
+.param oxide = {sg13g2_lv_pmos_toxovo}
+.param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
+.param tstop = {120m * scale}
+
 * supply ramp, FAST held low
 vdd vdd 0 pwl(0 0 10u {vdd})
 vfast fin 0 0
@@ -11,7 +16,7 @@ rfast fin fast 10k
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-.tran 10u 220m 0 1m
+.tran 10u {tstop} 0 {tstop / 150}
 .control
 save v(vref) i(vdd) v(vdd)
 run

@@ -40,7 +40,7 @@ RAMP = 10e-6
 # half times it at slow_cold (140 ms), which closes the millivolt or so that the coarse power-up leaves.
 # The quiet band sits just above the 0.2 to 0.3 mV that a settled VREF still wanders in these transients.
 STEP_SECONDS = {"sleep": 0.08, "fast": 0.03}
-POWER_UP_SECONDS = {"sleep": 0.22, "fast": 0.06}
+POWER_UP_SECONDS = {"sleep": 0.12, "fast": 0.06}
 QUIET_VOLTS = 0.3e-3
 MORE_STEPS = 4
 # Power-ups side by side: four, as many as the four walks of the previous sweep, because the sign-off runs
