@@ -18,7 +18,9 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 .param tstop = {60m * scale}
 
 * a 10 us first step, since a longer one stalls the first timepoint at 70 C
-.tran 10u {tstop} 0 {tstop / 400}
+* a maximum step of a thousandth of the run
+* With a four-hundredth, the last timepoint of a settled FAST power-up at slow_cold jumped 0.7 mV.
+.tran 10u {tstop} 0 {tstop / 1000}
 .control
 save v(vref) v(xdut.xcore.e2) v(xdut.xcore.mlb)
 save v(xdut.xcore.xstack.s0) v(xdut.xcore.xstack.s1) v(xdut.xcore.xstack.s2) v(xdut.xcore.xstack.s3) v(xdut.xcore.xstack.s4) v(xdut.xcore.xstack.s5)
