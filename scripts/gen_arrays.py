@@ -6,9 +6,8 @@ import sys
 
 # name, ports, instance count, Nx, terminal map (collector, base, emitter)
 ARRAYS = [
-    ("restref_q1", "c b e vss", 24, 1, ("c", "b", "e")),
+    ("restref_q1", "c e vss", 24, 1, ("c", "c", "e")),
     ("restref_q2", "c b e vss", 192, 1, ("c", "b", "e")),
-    ("restref_qr", "c b e vss", 8, 1, ("c", "b", "e")),
 ]
 
 

@@ -25,34 +25,18 @@ xp2b p2a pg p2b vdd sg13_hv_pmos w=60u l=10u ng=6
 xp2c p2b pg p2c vdd sg13_hv_pmos w=60u l=10u ng=6
 xp2d p2c pg vdd vdd sg13_hv_pmos w=60u l=10u ng=6
 
-* N1, N2 hold Q1 and Q2 at the same VCB
-* Equal current and size, so VGS cancels and X follows C1. 80/1 um keeps G1 low, since the base follower adds its VGS,
-* and long enough that N2's drain at 3.3 V moves X by little: at 0.5 um, X sat 34 mV above C1 at fast_hot.
-xn1 g1 g1 c1 vss sg13_hv_nmos w=80u l=1u ng=4
-xn2 pg g1 x vss sg13_hv_nmos w=80u l=1u ng=4
-
-* base follower from C1
-* It carries only the base current, drawn from VDD, so P1 feeds Q1's collector alone and I_C1 equals I_C2 at every
-* beta. Its VGS is VCB of Q1 and Q2, 0.33 V at typical. At 70 C the collector-base leakage (0.1 pA a unit) exceeds
-* the base current, the follower carries almost nothing and VCB falls to 25 to 65 mV.
-xnb vdd c1 base vss sg13_hv_nmos w=4u l=1u
-
-* start-up path from G1 to the base
-* The start-up injector lifts G1 only to about VDD - 0.75 V, two VGS above the base, so at slow_cold Q2 drew too
-* little to pull PG down and VREF stayed at 0.09 V for over a second. The path is on while VREF is low. It is long,
-* because in FAST at 0 C G1 sits 0.45 V above VREF: at 1/2 um it took 7 % of P1's current at slow_cold, and it
-* still takes 0.9 %. Taken from C1 it was too weak for a FAST power-up at 0 C.
-xsb sbm vref g1 g1 sg13_hv_pmos w=1u l=10u
-xsb2 base vref sbm g1 sg13_hv_pmos w=1u l=10u
+* N1, N2 hold Q2 at VCB = 0
+* equal size and current, so VGS cancels and Q2 sees no avalanche or Early effect at 3.3 V
+xn1 g1 g1 c1 vss sg13_hv_nmos w=4u l=4u
+xn2 pg g1 x vss sg13_hv_nmos w=4u l=4u
 
 * Q1, Q2 at 1:8
-xq1 c1 base vss vss restref_q1
-xq2 x base e2 vss restref_q2
+xq1 c1 vss vss restref_q1
+xq2 x c1 e2 vss restref_q2
 
 * collector junction balance on C1
-* 168 dummies give C1 the 192 collector junctions that Q2 puts on X, to the substrate and to the base alike, since
-* the collector-base leakage at VCB = 0.3 V is 0.1 pA a unit at 70 C; m= is fine here, since their spread carries nothing
-xdc1 c1 base base vss npn13G2 Nx=1 selft=0 m=168
+* 168 dummies give C1 the 192 collector junctions that Q2 puts on X; m= is fine here, since their spread carries nothing
+xdc1 c1 c1 c1 vss npn13G2 Nx=1 selft=0 m=168
 
 * ML, twelve stack units
 * 520 um a unit carries 15 pA at 54 mV (tt, 27 C, pre_layout=0), so ML sets I = 180 pA
@@ -76,19 +60,19 @@ xml12 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 xsml e2 fasth mlb vss sg13_hv_nmos w=5u l=10u
 xmlb vss mlb vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0 m=96
 
-* Q1 bank, collectors switched, base on BB
-* the switch carries 8/9 of Q1's collector current; its off leakage lifts QB1 until the bank takes it, so it is self-limiting
+* Q1 bank, switched as a diode
+* the switch carries 8/9 of the C1 current; its off leakage lifts QB1 until the bank takes it, so it is self-limiting
 xsq1 c1 fasth qb1 vss sg13_hv_nmos w=10u l=10u
-xq1b qb1 bb vss vss npn13G2 Nx=8 selft=0 m=24
-xdc1b qb1 bb bb vss npn13G2 Nx=8 selft=0 m=168
+xq1b qb1 qb1 vss vss npn13G2 Nx=8 selft=0 m=24
+xdc1b qb1 qb1 qb1 vss npn13G2 Nx=8 selft=0 m=168
 
 * Q2 bank, collectors, bases and emitters switched
-* A drop on the collector switch only moves the bank's VCB, so it is long and narrow to keep its off leakage out of X.
-* Both banks take their bases from BB, so a drop on the base switch scales the Q1 and Q2 banks alike and leaves delta VBE
-* as it is, and the base switch's off leakage is drawn through the follower from VDD. BB is pulled to VSS in sleep. The emitters
-* leave E2 in sleep, because E2's delta VBE reverse-biases them and they then take picoamperes from ML at 70 C.
+* A drop on the collector and base switches only moves the bank's VCB or its base current, so they are long and narrow
+* to keep their off leakage out of X and C1. The base is pulled to VSS in sleep, because a bank left on C1 would take
+* base current. The emitters leave E2 in sleep, because E2's delta VBE reverse-biases them and they then take
+* picoamperes from ML at 70 C.
 xsq2c x fasth xb vss sg13_hv_nmos w=1u l=10u
-xsq2b base fasth bb vss sg13_hv_nmos w=1u l=10u
+xsq2b c1 fasth bb vss sg13_hv_nmos w=1u l=10u
 xsq2p bb fastl vss vss sg13_hv_nmos w=1u l=0.45u
 xsq2e e2 fasth e2b vss sg13_hv_nmos w=5u l=10u
 xq2b xb bb e2b vss npn13G2 Nx=8 selft=0 m=192

@@ -76,40 +76,10 @@ xsq3 s0 fasth q3b vss sg13_hv_nmos w=2u l=10u
 xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0
 
 * collector junction balance on VREF
-* A twelfth of Q2's junctions, so P3 copies the collector current without X's substrate leakage. The collector-base
-* leakage is left out: with base and emitter on VSS the dummies took it at VCB = 1 V, while Q2's VCB falls to 25 mV
-* at 70 C, and the stack ran 5.9 % below ML's density at typical and 70 C.
+* a twelfth of Q2's junctions, so P3 copies the collector current without X's leakage
 xdv vref vref vref vss npn13G2 Nx=1 selft=0 m=16
 xsdv vref fasth dvb vss sg13_hv_nmos w=1u l=10u
 xdvb dvb dvb dvb vss npn13G2 Nx=8 selft=0 m=16
-
-* base-current replica at Q2's density
-* PR passes a 24th of P2's current into eight units, so their base current is a 24th of Q2's
-* 2.4 um, not 2.5 um, because a narrow hv PMOS passes more per micrometre than P2's 10 um fingers: 2.5 um ran 3.6 %
-* over the ratio at typical and 4.7 % at slow_cold
-xpra prx pg pra vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xprb pra pg prb vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xprc prb pg prc vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xprd prc pg vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xqr prx rb vss vss restref_qr
-
-* replica base follower, into the feed mirror
-* at the base follower's density, so the replica sits at Q2's VCB
-xnr rd prx rb vss sg13_hv_nmos w=1u l=10u
-
-* replica bank, switched as Q2's bank is
-* The base switch is two devices in series, because its off current enters RB and counts as base current: one
-* 1/10 um device leaked 0.18 pA at fast_hot, 73 % of the replica's base current.
-xsqrc prx fasth rbc vss sg13_hv_nmos w=1u l=10u
-xsqra rb fasth rbm vss sg13_hv_nmos w=1u l=10u
-xsqrb rbm fasth rbb vss sg13_hv_nmos w=1u l=10u
-xsqrp rbb fastl vss vss sg13_hv_nmos w=1u l=0.45u
-xqrb rbc rbb vss vss npn13G2 Nx=8 selft=0 m=8
-
-* base-current feed into VREF at twice the replica's
-* the stack then carries Q2's emitter current over twelve, as ML does
-xpf rd rd vdd vdd sg13_hv_pmos w=1u l=10u
-xpfo vref rd vdd vdd sg13_hv_pmos w=1u l=10u m=2
 
 * output MOS capacitor
 * 4 um2, about 20 fF, kept below the stack's own 50 fF so that settling stays set by the units
