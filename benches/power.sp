@@ -6,7 +6,7 @@
 * run length from the oxide corner, as in the vref bench
 .param oxide = {sg13g2_lv_pmos_toxovo}
 .param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
-.param tstop = {180m * scale}
+.param tstop = {120m * scale}
 
 * supply ramp, FAST held low
 vdd vdd 0 pwl(0 0 10u {vdd})

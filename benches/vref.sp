@@ -7,8 +7,8 @@
 * The kit's overlap oxide factor is 1.04 at ss and 0.96 at ff; ss runs six times and ff half as long as tt.
 .param oxide = {sg13g2_lv_pmos_toxovo}
 .param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
-* 180 ms is nine times the last time constant of a sleep power-up at typical (19 ms), so the last third is settled
-.param tstop = {180m * scale}
+* 120 ms is thirteen times the slowest sleep pole at typical (9 ms), so the last third is settled
+.param tstop = {120m * scale}
 
 * supply ramp, FAST held low
 vdd vdd 0 pwl(0 0 10u {vdd})
