@@ -37,7 +37,7 @@ SAMPLES_SIGMA_PCT = 0.94
 GROUPS = [
     ("Q1", "restref_q1", r"xq\d+"),
     ("Q2", "restref_q2", r"xq\d+"),
-    ("Q3", "restref_stack", r"xq3a"),
+    ("Q3", "restref_stack", r"xq3u\d"),
     ("stack", "restref_stack", r"xu\d+"),
     ("ML", "restref_core", r"xml\d+"),
     ("P3", "restref_stack", r"xp3[a-g]"),
