@@ -36,10 +36,10 @@ SUPPLIES = [1.6, 1.8, 2.2, 2.6, 3.0, 3.3]
 RAMP = 10e-6
 
 # sleep settles on the 0.1 pF load, FAST on the ninefold stack
-# A tight part of STEP_SECONDS spans ten times the slowest sleep pole at typical (9 ms) and three and a
-# half times it at slow_cold (140 ms), which closes the millivolt or so that the coarse power-up leaves.
+# A tight part of STEP_SECONDS spans five times the slowest sleep pole at typical (9 ms) and twice it at
+# slow_cold (140 ms), which leaves about 0.1 mV of the millivolt or so that the coarse power-up leaves.
 # The quiet band sits just above the 0.2 to 0.3 mV that a settled VREF still wanders in these transients.
-STEP_SECONDS = {"sleep": 0.08, "fast": 0.03}
+STEP_SECONDS = {"sleep": 0.05, "fast": 0.03}
 POWER_UP_SECONDS = {"sleep": 0.12, "fast": 0.06}
 QUIET_VOLTS = 0.3e-3
 MORE_STEPS = 4
@@ -153,10 +153,10 @@ def every_point(folder, label, points, value_of):
         progress(f"{label}_{mode}: {point:g}, VREF = {vref:.6f} V")
         return vref
 
-    # sleep first, because its power-ups are the long ones
+    # FAST first, because its power-ups are short and a point that cannot settle then stops the sweep early
     progress(f"{label}: {2 * len(points)} power-ups, {JOBS} at a time")
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = {(mode, point): pool.submit(power_up, mode, point) for mode in ("sleep", "fast") for point in points}
+        jobs = {(mode, point): pool.submit(power_up, mode, point) for mode in ("fast", "sleep") for point in points}
 
     # report the point that failed first, not one that it stopped
     errors = [job.exception() for job in jobs.values() if job.exception()]

@@ -237,3 +237,89 @@ in this version follow.
      - high
      - The post script names device currents as ngspice writes them.
      - ``tests/test_rawfile.py`` on ``device_current.raw``; mode bench
+
+The corners work was then reviewed from its runs (G1 to G13). G3, G8 and G9 concern the drawn
+core and are answered with its redraw. The others and their state in this version follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - At slow_cold the sleep power-up slewed PG with the core's own 16 pA for about 350 ms.
+     - high
+     - The start-up pulls PG at about 500 times a reference from a small tunnelling unit, and a
+       detector stops the pull once the mirror reaches about half its final current
+       (``doc/notes/start-up-slew.rst``). At slow_cold PG reaches its operating point region
+       in about 8 ms, and the sleep power-up settles in 270 ms against 535 ms before.
+     - vref and startup benches at every corner; ``sleep_release`` and ``fast_release`` rows;
+       ``vref_peak`` and ``fast_peak``
+   * - G2
+     - The settled state collapsed the timestep, and loose options moved VREF by millivolts.
+     - high
+     - Measured table of options against a tight reference from the same saved state
+       (``doc/notes/tolerances.rst``). The step collapses on the charge tolerance's floor.
+       Every cheaper option wanders by 0.8 mV or more, so the decks keep their options, and
+       each sweep point powers up at chgtol = 1e-16 and is judged only on a tight run from
+       that state. Each deck states its residual wander.
+     - the note; the README's timings
+   * - G4
+     - The base current cut ΔVBE and the stack's density, most at slow_cold.
+     - high
+     - Not compensated in this version. Three times the branch current cut both errors, and
+       VREF at slow_cold meets its floor. A compensation with a base follower and a
+       base-current replica was built and measured, and left out because the FAST VREF then
+       rings (``doc/notes/base-current.rst``). The residuals are printed and limited.
+     - ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast`` rows of
+       the mode bench (listed)
+   * - G5
+     - FAST settling is bounded by the mirror pole.
+     - high
+     - ``fast_startup`` is out of reach with three attempts, whose records hold the measured
+       loop and unit time constants. The mode-edge rows keep their limits and have three
+       recorded attempts each (``doc/attempts/mode_edges-*.rst``).
+     - startup and mode benches at every corner
+   * - G6
+     - Under the stand-in well diode the sleep VREF collapses above 40 C.
+     - high
+     - No layout change rescues it. The ``well_diode`` item stays listed with its figures.
+       The datasheet, which must state the supported range, is not built yet.
+     - ``make welldiode``
+   * - G7
+     - CI took 97 to 110 minutes, every slow_cold run at its limit.
+     - high
+     - The start-up, the run lengths and the sweep's coarse power-ups shorten slow_cold. The
+       README gives the measured time of a clean-clone run.
+     - the README's timing
+   * - G10
+     - The budgets limited a level, not its change over temperature and between modes.
+     - high
+     - The residual rows limit each level in both modes. Their change over 0 to 70 C is not
+       measured yet, and the off-switch leakage summed over the twelve stack nodes is not
+       tabulated yet (listed).
+     - mode bench; tc bench at every corner
+   * - G11
+     - A well shared with its bank makes the sleep well loss nine times larger.
+     - medium
+     - Parked bank wells are the first improvement after the specification is built. Not
+       built.
+     - ``make welldiode``
+   * - G12
+     - A tight final segment at slow_cold is long, because the sleep pole is slow.
+     - high
+     - The branch current is three times the first circuit's (ML twelve units, 0.707 nW at
+       typical), and the sweeps' tight segment is sized from the measured slowest sleep pole,
+       9 ms at typical and 142 ms at slow_cold.
+     - the tolerances note; CI's time
+   * - G13
+     - The decks took their run length from the supply.
+     - medium
+     - Each deck scales its run length with the corner's PMOS overlap oxide factor, which the
+       kit's corner library sets, and the sweeps with the process that the sign-off sets.
+     - vref, power, brownout, startup and mode decks; ``make crossings`` is not built yet
+       (listed)

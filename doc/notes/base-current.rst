@@ -1,45 +1,265 @@
-VREF falls at slow_cold
-=======================
+Base current of Q1, Q2 and the stack
+====================================
 
-At slow_cold the FAST VREF settled at 0.874 V, below the 0.90 V floor of the main-function row,
-while typical gave 0.973 V and fast_hot 1.058 V. The oxide corner alone (VT·ln 0.243 on VBE3,
-partly undone by the wcs HBT) accounts for about 30 mV. The rest comes from the npn13G2 base
-current, which the plan leaves out:
+The npn13G2 base current upsets the core in two ways. P1 feeds Q1's collector and both bases
+while P2 feeds Q2's collector only, so Q1 runs below Q2's density and ΔVBE falls short of
+VT·ln 8. ML carries Q2's emitter current, but P3 copies P2's collector current, so every stack
+unit runs below ML's density and drops less than ΔVBE. The card's non-ideal base current (IBEN
+with NEN = 2) makes β fall with density, from about 80 at fast_hot to about 10 at slow_cold, so
+no fixed ratio cancels either error.
 
-- P1 feeds Q1's collector and the bases of Q1 and Q2, while P2 feeds Q2's collector only, so Q1
-  runs below Q2's density by about 2/β and ΔVBE falls short of VT·ln 8.
-- ML carries Q2's emitter current, but P3 copies only its collector current, so each stack unit
-  runs at 1/β below ML's density and drops less than ΔVBE.
-
-The kit's non-ideal base current (IBEN with NEN = 2) makes β fall with current density, so both
-errors grow as the oxide corner and the cold cut the current. FAST power-ups from the experiment
-decks gave:
+This version does not compensate either error. The mode bench prints both residuals in each
+mode (rows ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast``,
+each limited to ±0.5 %). At three times the first circuit's branch current the errors are a
+third smaller than they were, and VREF at slow_cold meets its floor.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - E2 (ΔVBE)
-     - VT·ln 8
-     - Stack unit against E2
+   * - Run
+     - I_C1 against I_C2
+     - Stack unit against ML unit
      - VREF
-   * - slow_cold
-     - 44.7 mV
-     - 48.9 mV
-     - 88.7 %
-     - 0.874 V
-   * - typical
-     - 52.8 mV
-     - 53.8 mV
-     - 95.0 %
-     - 0.973 V
-   * - fast_hot
-     - 62.7 mV
-     - 61.5 mV
-     - 98.3 %
-     - 1.058 V
+   * - mode, typical, sleep
+     - −4.96 %
+     - −3.06 %
+     - 0.998 V
+   * - mode, typical, FAST
+     - −4.99 %
+     - −3.20 %
+     - 0.997 V
 
-The shortfall reaches VREF twelve times, about 100 mV at slow_cold. It is not fixed in this
-version. A fix must hand ML's branch the base current as well, for example by feeding Q2's base
-current back into P2's branch, or by raising the density of Q1 and Q2 where the spread allows,
-and it moves the TC, so the tc bench must follow it. The ``vref_corners`` row stays listed.
+The figures come from ``signoff sim signoff/restref.toml mode --corner typical`` on 2026-12-25
+at commit 79e8edb, and the vref bench at the same commit gave 0.9979 V at typical and 1.0670 V at
+fast_hot. At slow_cold the vref bench gave 0.9288 V on the circuit of commit 4a6c712, which has
+the same core and the earlier start-up. The first circuit, at a third of today's current, had
+left ΔVBE at 44.7 mV against 48.9 mV and the stack at 88.7 % of ML's density at slow_cold, and
+VREF at 0.874 V.
+
+A compensation that was built and left out
+------------------------------------------
+
+The compensation below was built and measured on the circuit of commit 4a6c712 and then left
+out, because with it the FAST VREF rings. In the mode bench at typical (``signoff sim signoff/restref.toml mode
+--corner typical`` on 2026-12-25 at commit 5cb556f) the FAST power-up swings between 1.0326 V at 20 ms, 1.0292 V at 30 ms
+and 1.0348 V at 40 ms, with a period of about 20 ms, and the same ring follows the sleep-to-FAST
+edge. The sleep power-up at typical ends with a 19 ms time constant against 9 ms without it, the
+FAST power-up at slow_cold rises 1.45 % above its final value against the 1 % of ``fast_peak``,
+and the stack runs 1.77 % above ML's density at fast_hot. The cause of the ring was not
+measured. The base follower is the suspect, since it carries only the base current (7.5 pA at
+typical in sleep) into the bases of 384 units and their banks, so its pole is slow and sits
+inside the core's loop. A DC bias current under the follower would move that pole, at the cost
+of sleep power. Rebuild it from the description below, and measure the follower's pole in
+FAST before anything else.
+
+
+Base follower (error 1)
+   Q1 is not a diode. The follower ``xnb`` (sg13_hv NMOS, gate on C1, drain on VDD) drives
+   the shared base of Q1, Q2 and both banks, so P1 feeds Q1's collector alone and P2 Q2's
+   collector alone. N1 and N2 carry equal currents at equal size, so X follows C1 and Q1 and Q2
+   sit at the same VCB, which is the follower's VGS (0.33 V at typical in sleep, 0.40 V in
+   FAST). The follower's current is the base current, drawn from VDD, 7.5 pA at typical.
+
+Collector-base leakage
+   At VCB above about 0.1 V every unit leaks from its collector into its base, about 5 fA at
+   27 C and 0.1 pA at 70 C (0.4 V, typical card, VBE = 0). The 168 balance dummies on C1 have
+   their base and emitter on the shared base, so C1 and X each carry 192 such junctions, to the
+   base as well as to the substrate. The 16 balance dummies on VREF keep base and emitter on
+   VREF and balance only the substrate leakage.
+
+Base-current replica (error 2)
+   Eight npn13G2 units (``restref_qr``) are fed by PR, a 24th of P2, so they run at Q2's density.
+   Their own follower ``xnr`` holds them at Q2's VCB and carries their base current, a 24th of
+   Q2's. PF and PFO mirror it into VREF at twice its value, so VREF receives a twelfth of Q2's
+   base current and the stack carries a twelfth of ML's current. The replica has its own bank of
+   eight Nx = 8 units, switched as Q2's bank is, so it keeps Q2's density in FAST.
+
+Start-up path
+   The base sits two VGS below G1, and the start-up injector lifts G1 only to about
+   VDD − 0.75 V. Two 1/10 um PMOS in series (``xsb``, ``xsb2``, gate on VREF, from G1 to the
+   base) conduct while VREF is low. In FAST at 0 C, G1 sits 0.45 V above VREF, and the path
+   still takes 0.2 % (typical) to 0.9 % (slow_cold) of P1's current.
+
+The follower, the replica and its feed add about 29 pA of supply current at typical.
+
+Measured residuals of the compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below comes from an experiment power-up of the schematic core with the start-up
+and mode buffer, the bench load and the estimated wire loads, run with gmin = 1e-18,
+abstol = 1e-16, chgtol = 1e-15, reltol = 1e-4, method = gear, and settled for the time given.
+I_C1 and I_C2 are the sums of the instances' collector currents ([ic]), banks included in
+FAST. A stack unit is compared with an ML unit by gate current, each position's bank included in
+FAST.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (corner, mode, temperature)
+     - Length
+     - VREF
+     - I_C1 against I_C2
+     - Stack unit against ML unit
+     - VCB
+   * - ``V_typ_sleep`` (typical, sleep, 27 C)
+     - 250 ms
+     - 1.0362 V
+     - −0.04 %
+     - +0.32 %
+     - 0.33 V
+   * - ``V_typ_fast`` (typical, FAST, 27 C)
+     - 100 ms
+     - 1.0352 V
+     - −0.06 %
+     - +0.24 %
+     - 0.40 V
+   * - ``V_t70_sleep`` (typical, sleep, 70 C)
+     - 250 ms
+     - 1.0450 V
+     - −0.09 %
+     - +0.39 %
+     - 0.03 V
+   * - ``V_t70_fast`` (typical, FAST, 70 C)
+     - 100 ms
+     - 1.0376 V
+     - +0.02 %
+     - −0.58 %
+     - 0.03 V
+   * - ``V_fh_sleep`` (fast_hot, sleep)
+     - 200 ms
+     - 1.0932 V
+     - +0.27 %
+     - +1.74 %
+     - 0.06 V
+   * - ``V_fh_fast`` (fast_hot, FAST)
+     - 100 ms
+     - 1.0835 V
+     - +0.21 %
+     - +0.70 %
+     - 0.07 V
+   * - ``V_t0_sleep`` (typical, sleep, 0 C)
+     - 400 ms
+     - 1.0317 V
+     - 0.00 %
+     - +0.44 %
+     - 0.39 V
+   * - ``W2_t0_fast`` (typical, FAST, 0 C)
+     - 100 ms
+     - 1.0297 V
+     - −0.23 %
+     - +0.24 %
+     - 0.46 V
+   * - ``V_sc_sleep`` (slow_cold, sleep)
+     - 450 + 400 ms
+     - 1.0057 V
+     - +0.05 %
+     - +0.58 %
+     - 0.41 V
+   * - ``W2_sc_fast2`` (slow_cold, FAST)
+     - 200 + 300 ms
+     - 0.9986 V
+     - −0.89 %
+     - −0.19 %
+     - 0.48 V
+
+Each figure is the mean over the last 30 % of its run. A length of two parts is a power-up and a
+restart from its final node voltages. The runs named ``V_`` had the start-up path taken from C1,
+which is off in every settled state. The runs named ``W2_`` have the final path, which matters
+only in FAST at 0 C. The sleep runs at 27 C and 70 C still
+wander by 2 to 3.5 mV of VREF over that window, which is the loose options' wander and not
+settling, and it moves the stack figure by up to about 0.2 %. With the follower in place but no
+replica (runs ``U_typ_sleep`` and ``U_typ_fast``, the same options), the stack ran 2.65 % and
+2.56 % below ML's density at typical, which is the size of the second error today.
+
+The experiment runs took 26 to 32 s of one core for a 250 ms sleep power-up at typical (1,166 to
+1,213 accepted and 372 to 398 rejected timepoints, ``rusage all``) and 2 to 3 s for a 100 ms
+FAST power-up.
+
+The sign-off benches (schematic, ``--samples 0``, run on 2026-12-25) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Commit
+     - Figure
+     - Wall time
+   * - vref, typical
+     - a6f3e84
+     - 1.0331 V, settled in 61.9 ms (0.9979 V and 59.0 ms at 4a6c712)
+     - 4 min 44 s
+   * - power, typical
+     - a6f3e84
+     - 0.760 nW (0.707 nW at 4a6c712)
+     - 4 min 31 s
+   * - vref, fast_hot
+     - a7f41f9
+     - 1.0932 V, settled in 40.0 ms
+     - 3 min 5 s
+
+At a6f3e84 the VREF balance dummies took the collector-base leakage as well, which put the stack
+about 0.5 % lower at typical than the final circuit does, so the final sleep VREF at typical is
+about 1.036 V (run ``V_typ_sleep``). The vref bench at slow_cold was stopped after 30 minutes of
+one core without a result, so the slow_cold figure comes from the experiment runs only.
+
+Failures met while building it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are kept because each one looks harmless on paper.
+
+Q2 below VCB = 0
+   With N1 as the follower from G1 and N2 at N1's size, N2 carried fifteen times N1's current
+   and Q2 sat at VCB = −70 mV. Its forward collector junction fed 2.9 pA of base current into
+   the parasitic substrate PNP, and I_C2 read 1.6 % above I_C1. N1 and N2 now carry equal
+   currents, and the follower sets one VCB for both devices.
+
+A fixed VCB against the leakage
+   A replica held at a VCB other than Q2's does not match Q2's base current, because the
+   collector-base leakage (5 fA a unit at 27 C) is 12 % of a Q2 unit's base current at typical.
+   The replica follower therefore runs at the base follower's density, and the dummies on C1
+   carry the same leakage into the base.
+
+Narrow PR fingers
+   PR at 2.5 um fingers passed 3.6 % (typical) and 4.7 % (slow_cold) more than a 24th of P2,
+   whose fingers are 10 um wide. PR is drawn at 2.4 um.
+
+Replica bank switches
+   A single 1/10 um base switch from RB leaked 0.18 pA at fast_hot, 73 % of the replica's base
+   current, so the base switch is two devices in series. A bank with its own feed and follower
+   was tried and dropped: its follower leaked 1.5 pA into RD at VGS = 0, and its feed ran the
+   replica at nine times Q2's density in FAST.
+
+Start-up
+   The base sits two VGS below G1, and the injector of the start-up lifts G1 only to about
+   VDD − 0.75 V, so at slow_cold VREF stayed at 0.09 V for more than a second. The path
+   fixes this. At 1/2 um it took 1.7 % of P1's current in FAST at typical and 0 C and 7 % at
+   slow_cold. Taken from C1, at 4/1 um and at 40/1 um, it was off in every settled state but
+   too weak for a FAST power-up at 0 C (VREF 0.33 V and 0.25 V after 100 ms). Two 1/10 um
+   devices from G1 start a sleep power-up at slow_cold in about 60 ms and a FAST one in about
+   280 ms.
+
+Open points of the compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- At 70 C the collector-base leakage of a unit (about 0.1 pA) exceeds its base current at
+  typical and at fast_hot. The follower then carries almost nothing, and VCB falls to 25 to
+  65 mV, where the leakage is no longer saturated. X's collector-base leakage reaches the stack
+  through P2 and P3, and the stack runs 1.74 % above ML's density at fast_hot in sleep. A VREF
+  balance that takes this leakage at Q2's own VCB would remove it. Dummies with base and emitter
+  on VSS took it at 1 V and put the stack 5.9 % below ML's density at typical and 70 C.
+- The start-up injector's off current into G1 (N1 carried 1394 pA against N2's 1375 pA at
+  fast_hot) adds to Q1's collector and gives the +0.27 % of I_C1 at fast_hot.
+- The stack figure moves by 0.97 % between the modes at typical and 70 C, and by 1.0 % at
+  fast_hot, above the 0.1 % that the budget allows.
+- The sleep VREF at typical rises from 1.0317 V at 0 C to 1.0450 V at 70 C (``V_t0_sleep``,
+  ``V_t70_sleep``), about 180 ppm/C by the box method, against 66.9 ppm/C before. The full ΔVBE
+  now overcompensates VBE3. Lowering Q3's density about ninefold in sleep (Q3 and its Nx = 8
+  unit always on, a larger FAST bank) would take out about 190 uV/C (estimated). The tc bench
+  has not been run on this circuit.
+- VREF at fast_hot rose from 0.9942 V to 1.0932 V, more than the residuals above explain. The
+  cause is not yet measured.
+- The new nets (base, PRX, RB, RD, RBC, RBB, RBM) have no wire loads in the estimated wire
+  loads of the schematic.
+- The spread was not re-run. The replica and its feed enter VREF divided by about β (4.3 % of
+  the branch at typical), so a 4.5 % mirror spread of PF and PFO gives about 0.6 mV, under 1 %
+  of the variance. The follower and N1, N2 set only VCB.

@@ -1,45 +1,46 @@
 # restref
 
-restref is a nanowatt bandgap voltage reference for the always-on domain of an IoT sensor node on IHP SG13G2. Every branch current is the gate tunnelling current of thin-oxide sg13_lv PMOS devices whose source, drain and n-well are tied together (leakage units). One leakage device, ML, sits across the ΔVBE of a 1:8 npn13G2 pair and sets a PTAT current of about 60 pA at typical. A quarter of that current flows through twelve copies of ML's unit above a third npn13G2, Q3, so Vref = VBE3 + 12·ΔVBE. A FAST pin switches in ×8 banks beside ML, every stack unit, Q1, Q2 and Q3, which raises every current ninefold at unchanged current density.
+restref is a nanowatt bandgap voltage reference for the always-on domain of an IoT sensor node on IHP SG13G2. Every branch current is the gate tunnelling current of thin-oxide sg13_lv PMOS devices whose source, drain and n-well are tied together (leakage units). ML, twelve leakage units, sits across the ΔVBE of a 1:8 npn13G2 pair and sets a PTAT current of about 180 pA at typical. A twelfth of that current flows through twelve more units, one at each stack position at ML's current density, above Q3, two npn13G2 units, so Vref = VBE3 + 12·ΔVBE. A FAST pin switches in ×8 banks beside ML, every stack unit, Q1, Q2 and Q3, which raises every current ninefold at unchanged current density. At power-up the start-up pulls the mirror gate PG at about ten times the core's current and lets go once a detector sees the mirror at about half its final current.
 
 ```
-VDD ──┬────────────┬──────────────┬────────────── start-up: lifts G1, senses VREF
-     P1           P2 (diode)     P3 (1/4)         mode buffer: FAST → FASTH, FASTL
+VDD ──┬────────────┬──────────────┬────────────── start-up: pulls PG, lifts G1, senses VREF
+     P1           P2 (diode)     P3 (1/12)        mode buffer: FAST → FASTH, FASTL
       │G1          │PG            │VREF ── MOS cap ── VSS
      N1 (diode)   N2 (gate G1)   12 units ║ 12 banks of 8
       │C1          │X             │S0
-     Q1 ×24       Q2 ×192        Q3 ×1 ║ bank Nx=8
+     Q1 ×24       Q2 ×192        Q3 ×2 ║ bank Nx=8
     (C=B)         │E2             │
-      │           ML ║ bank       │
+      │           ML ×12 ║ bank   │
 VSS ──┴────────────┴──────────────┴───────────────
 ```
 
 ## Results at the typical corner
 
-Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Each figure names its run: the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone) of 2026-12-24 at commit e9168ce, or `make drawn` of the same day for the drawn core. `signoff/pending` lists every row that is not met, with its reason.
+Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Each figure comes from `signoff sim signoff/restref.toml BENCH --corner CORNER --samples 0` on 2026-12-25 at commit d95d038, except where the table names another run. `signoff/pending` lists every row that is not met, with its reason.
 
 | Figure | Typical | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Vref after sleep power-up | 0.9731 V | 1.0592 V fast_hot, no figure at slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V | whole run, vref |
-| Sleep settling to 1 % | 88.2 ms | 13.5 ms fast_hot | printed | whole run, vref |
-| Vref peak above its settled value | 0.004 % | 0.010 % fast_hot | 1 % (project row) | whole run, vref |
-| Vref spread, 30 samples | σ/μ = 0.77 % | | 1 % | whole run, vref samples |
-| Sleep supply power at 1.8 V | 0.245 nW | | 3 nW (1 nW stretch) | whole run, power |
-| Sleep TC, 0 to 70 C | 66.9 ppm/C | 317 ppm/C fast_hot | 80 ppm/C, met at typical | whole run, tc |
-| FAST TC, 0 to 70 C | 58.4 ppm/C | 217 ppm/C fast_hot | printed | whole run, tc |
-| Line sensitivity, sleep and FAST | 0.23 and 0.23 %/V | 0.73 and 0.51 %/V fast_hot | 0.5 %/V, not met at fast_hot | whole run, line |
-| DC PSRR, sleep | −48.5 dB | −34.4 dB fast_hot | printed | whole run, psrr |
-| FAST power-up to 1 % | 21.6 ms | 6.0 ms fast_hot | 2 ms, not met | whole run, startup |
-| Largest voltage across a thin oxide | 0.111 V | 0.204 V fast_hot | 1.1 V | whole run, startup |
-| Mode shift | 0.19 % | 0.78 % fast_hot | 0.5 %, not met at fast_hot | whole run, mode |
-| VREF after a sleep-to-FAST edge | falls 593 mV, back within 1 % in 39.6 ms | 624 mV, 3.7 ms fast_hot | 50 mV and 2 ms (project rows), not met | whole run, mode |
-| VREF after a FAST-to-sleep edge | rises 474 mV, back within 1 % in 73.6 ms | 688 mV, 12.3 ms fast_hot | 50 mV and 50 ms (project rows), not met | whole run, mode |
-| VREF after a 100 us dip to 0.5 V | 0.136 mV | −0.036 mV fast_hot | ±1 mV (project row) | whole run, brownout |
-| Drawn core: DRC, LVS, area | clean, match, 391,790 um² | | zero errors, match | `signoff run layout/restref_core.toml --only drc,lvs`, as in `make drawn` |
+| Vref after sleep power-up | 0.9795 V | 1.0457 V fast_hot, 0.9288 V slow_cold with Q3 as one unit (commit 79e8edb) | 0.95 to 1.15 V (typical), 0.90 to 1.20 V | vref |
+| Sleep settling to 1 % | 47.9 ms | 8.5 ms fast_hot, 268 ms slow_cold (commit 79e8edb) | printed | vref |
+| Start-up lets go of PG | 0.90 ms | 0.045 ms fast_hot, 8.4 ms slow_cold (commit 79e8edb) | printed | vref |
+| Vref peak above its settled value | 0.000 % | 0.011 % fast_hot, 0.005 % slow_cold (commit 79e8edb) | 1 % (project row) | vref |
+| Sleep supply power | 0.707 nW at 1.8 V | 0.101 nW slow_cold at 1.6 V (commit 79e8edb) | 3 nW (1 nW stretch) | power |
+| Sleep TC, 0 to 70 C | 49.4 ppm/C | 233.5 ppm/C fast_hot, no figure at slow_cold | 80 ppm/C, met at typical | tc |
+| FAST TC, 0 to 70 C | 30.6 ppm/C | 175.7 ppm/C fast_hot | printed | tc |
+| Line sensitivity, sleep and FAST | 0.16 and 0.12 %/V | 0.42 and 0.43 %/V fast_hot | 0.5 %/V | line (fast_hot at commit 79e8edb) |
+| DC PSRR, sleep | −48.7 dB | | printed | psrr, commit 79e8edb |
+| FAST power-up to 1 % | 12.4 ms | 2.42 ms fast_hot | 2 ms, out of reach | startup (typical at commit 79e8edb) |
+| Largest voltage across a thin oxide | 0.057 V | 0.129 V fast_hot | 1.1 V | startup |
+| Mode shift | 0.11 % | 0.49 % fast_hot | 0.5 % | mode (typical at commit 79e8edb) |
+| Q1 against Q2 collector current, sleep | −4.96 % | −1.85 % fast_hot | ±0.5 % (project row), not met | mode |
+| Stack unit against ML unit current, sleep | −3.06 % | −0.58 % fast_hot | ±0.5 % (project row), not met | mode |
+| VREF after a sleep-to-FAST edge | falls 575 mV, back within 1 % in 17.9 ms | 455 mV, 2.0 ms fast_hot | 50 mV and 2 ms (project rows), not met | mode |
+| VREF after a FAST-to-sleep edge | rises 373 mV, back within 1 % in 44.8 ms | 380 mV, 8.0 ms fast_hot | 50 mV and 50 ms (project rows) | mode |
+| VREF after a 100 us dip to 0.5 V | −0.195 mV | −0.008 mV fast_hot | ±1 mV (project row) | brownout |
 
-slow_cold gives few figures yet: its power-ups run about six times longer than at typical and most of them do not finish within the time that CI allows each run.
+slow_cold gives no figure for the sweeps, the mode bench, the FAST power-up and the brownout: a settled FAST VREF there wanders about 1 mV at the project's tolerances, above the sweeps' 0.3 mV band and the 0.1 % check of the startup bench, and the mode and brownout runs are longer than the 25 minutes that CI gives them.
 
-The sleep power-up rises from below and settles without overshoot, because the start-up lifts G1 and lets the core pull its own mirror gate down (`doc/notes/start-up-overshoot.rst`). What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
+The start-up pulls PG at about ten times the core's current and lets go at about half the mirror's final current, so VREF rises from below in both modes (`doc/notes/start-up-slew.rst`, `doc/notes/start-up-overshoot.rst`). The drawn core of `layout/` predates the present circuit and no longer matches it. What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
 
 ## Pins
 
@@ -48,7 +49,7 @@ The sleep power-up rises from below and settles without overshoot, because the s
 | VDD | supply | 1.6 to 3.3 V, always on |
 | VSS | ground | substrate and ground |
 | FAST | input | CMOS level on VDD, high selects FAST mode, must be driven |
-| VREF | output | about 0.97 V, for MOS gates only (0.1 pF in the testbenches), no DC load |
+| VREF | output | about 0.98 V, for MOS gates only (0.1 pF in the testbenches), no DC load |
 
 ## Set-up
 
@@ -63,7 +64,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib, klayout). CI runs `bash .ci/run`, which checks for the tools and calls `make check`.
 
-`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core. In a clean clone with an empty HOME on 2026-12-24 at commit a5a0d77 it took 8.3 minutes (498 s) on 8 cores, with one other ngspice run beside it, and exited 0; before that change the tc bench's walk from 27 to 70 C in sleep took it to 18 to 20 minutes. The whole `bash .ci/run` in a clean clone with an empty HOME took 108 minutes on 8 cores on 2026-12-24, with limits of 45 to 60 minutes a run, and most of that time went into slow_cold power-ups that did not finish. With the limits now set, 50 minutes for tc and line and 25 for mode, brownout and psrr, the same run in a clean clone took 63 minutes and ended `SIGNOFF OPEN`, with the same figures, because none of those slow_cold runs can finish within an hour. After the planted fault was added, the whole `bash .ci/run` in a clean clone with an empty HOME took 72 minutes (4322 s) on 2026-12-24 at commit 1111afa, ending `SIGNOFF OPEN` with the fault check passed. With every sweep point a power-up of its own and eight of them at a time in each sweep, the same run in a clean clone with an empty HOME took 110 minutes (6586 s) on 2026-12-24 at commit e9168ce and ended `SIGNOFF OPEN` with the fault check passed: the slow_cold sweeps, which cannot finish, held eight cores each up to their 50-minute limit. The sweeps now run four power-ups at a time unless `SWEEP_JOBS` says otherwise, and `make typical` sets it to the core count; the whole run with that setting has not been timed. It still misses the 30 minutes that CI aims at.
+`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`).
 
 ## Layout of the project
 
