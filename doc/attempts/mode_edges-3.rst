@@ -15,7 +15,8 @@ hv PMOS gates of the same capacitance (15/20 um and 5/6 um, well on E2 and on VR
 
 Result: neither run finished within the mode bench's 25 minutes at typical, against about nine
 minutes for attempt 1. An experiment deck of the MIM version ran 16 minutes for the first 110 ms
-without finishing. The MIM model puts 55 mOhm in series with each capacitor, on nodes whose
+without finishing, and one of the hv PMOS version, shortened to 230 ms, did not finish within
+25 minutes. The MIM model puts 55 mOhm in series with each capacitor, on nodes whose
 currents are picoamperes, and the opposite kick at the FAST-to-sleep edge drives E2 below VSS by
 the charge that the banks no longer take. Which of the two stalls the run was not measured.
 Not kept.

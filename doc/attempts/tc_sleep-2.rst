@@ -26,3 +26,7 @@ temperature, add a PTAT term of their own that differs between the corners. The 
 adds 58 ppm/C more, most of it above 50 C, from the leakage that only sleep sees. slow_cold gives
 no figure, because the sweep's FAST points there wander about 1.7 mV and do not settle to its
 0.3 mV band. Expected at slow_cold from the oxide term alone: about −98 ppm/C.
+
+The whole sign-off run of 2026-12-25 at commit b0022f2, whose sweeps judge a shorter tight part
+of each point, gave 47.1 ppm/C at typical and 232.9 ppm/C at fast_hot in sleep, with the same
+FAST figures.

@@ -39,7 +39,9 @@ stack nodes. A 200 ms sleep power-up at typical from the experiment decks gave:
 
 Every deck and the configuration now set chgtol = 1e-17. Its wander sits below the 0.3 mV band of
 the sweeps and the 1 mV settled check of the power-ups at typical, at a quarter of the cost of
-1e-18. The wander at slow_cold and fast_hot has not been measured at this tolerance.
+1e-18. At slow_cold a settled sleep VREF wanders 0.29 mV over the last third of a 300 ms tail
+from a saved state, and a settled FAST VREF about 1.3 mV, above the sweeps' band
+(``doc/notes/tolerances.rst``). The wander at fast_hot has not been measured at this tolerance.
 
 Once settled, a sleep power-up at typical still steps at about 2.5 us: of the 65,000 timepoints of
 a 220 ms run (196 s of one core, 2026-12-24), 47,000 fall after 100 ms. Every stack node moves

@@ -16,29 +16,30 @@ VSS ──┴────────────┴─────────�
 
 ## Results at the typical corner
 
-Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Each figure comes from `signoff sim signoff/restref.toml BENCH --corner CORNER --samples 0` on 2026-12-25 at commit d95d038, except where the table names another run. `signoff/pending` lists every row that is not met, with its reason.
+Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Every figure comes from the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone with an empty HOME) of 2026-12-25 at commit b0022f2, which ended `SIGNOFF OPEN` with every open item in `signoff/pending`.
 
-| Figure | Typical | Other corners | Limit | Run |
-|---|---|---|---|---|
-| Vref after sleep power-up | 0.9795 V | 1.0457 V fast_hot, 0.9288 V slow_cold with Q3 as one unit (commit 79e8edb) | 0.95 to 1.15 V (typical), 0.90 to 1.20 V | vref |
-| Sleep settling to 1 % | 47.9 ms | 8.5 ms fast_hot, 268 ms slow_cold (commit 79e8edb) | printed | vref |
-| Start-up lets go of PG | 0.90 ms | 0.045 ms fast_hot, 8.4 ms slow_cold (commit 79e8edb) | printed | vref |
-| Vref peak above its settled value | 0.000 % | 0.011 % fast_hot, 0.005 % slow_cold (commit 79e8edb) | 1 % (project row) | vref |
-| Sleep supply power | 0.707 nW at 1.8 V | 0.101 nW slow_cold at 1.6 V (commit 79e8edb) | 3 nW (1 nW stretch) | power |
-| Sleep TC, 0 to 70 C | 49.4 ppm/C | 233.5 ppm/C fast_hot, no figure at slow_cold | 80 ppm/C, met at typical | tc |
-| FAST TC, 0 to 70 C | 30.6 ppm/C | 175.7 ppm/C fast_hot | printed | tc |
-| Line sensitivity, sleep and FAST | 0.16 and 0.12 %/V | 0.42 and 0.43 %/V fast_hot | 0.5 %/V | line (fast_hot at commit 79e8edb) |
-| DC PSRR, sleep | −48.7 dB | | printed | psrr, commit 79e8edb |
-| FAST power-up to 1 % | 12.4 ms | 2.42 ms fast_hot | 2 ms, out of reach | startup (typical at commit 79e8edb) |
-| Largest voltage across a thin oxide | 0.057 V | 0.129 V fast_hot | 1.1 V | startup |
-| Mode shift | 0.11 % | 0.49 % fast_hot | 0.5 % | mode (typical at commit 79e8edb) |
-| Q1 against Q2 collector current, sleep | −4.96 % | −1.85 % fast_hot | ±0.5 % (project row), not met | mode |
-| Stack unit against ML unit current, sleep | −3.06 % | −0.58 % fast_hot | ±0.5 % (project row), not met | mode |
-| VREF after a sleep-to-FAST edge | falls 575 mV, back within 1 % in 17.9 ms | 455 mV, 2.0 ms fast_hot | 50 mV and 2 ms (project rows), not met | mode |
-| VREF after a FAST-to-sleep edge | rises 373 mV, back within 1 % in 44.8 ms | 380 mV, 8.0 ms fast_hot | 50 mV and 50 ms (project rows) | mode |
-| VREF after a 100 us dip to 0.5 V | −0.195 mV | −0.008 mV fast_hot | ±1 mV (project row) | brownout |
+| Figure | Typical | Other corners | Limit |
+|---|---|---|---|
+| Vref after sleep power-up | 0.9795 V | 1.0457 V fast_hot, 0.9119 V slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V |
+| Vref spread, 30 samples | σ/μ = 0.79 % | | 1 % |
+| Sleep settling to 1 % | 47.9 ms | 8.5 ms fast_hot, 264 ms slow_cold | printed |
+| Start-up lets go of PG | 0.90 ms | 0.045 ms fast_hot, 8.4 ms slow_cold | printed |
+| Vref peak above its settled value | 0.000 % | 0.011 % fast_hot, 0.008 % slow_cold | 1 % (project row) |
+| Sleep supply power at 1.8 V | 0.707 nW | | 3 nW (1 nW stretch) |
+| Sleep TC, 0 to 70 C | 47.1 ppm/C | 232.9 ppm/C fast_hot | 80 ppm/C, met at typical |
+| FAST TC, 0 to 70 C | 30.6 ppm/C | 175.7 ppm/C fast_hot | printed |
+| Line sensitivity, sleep and FAST | 0.15 and 0.12 %/V | 0.43 and 0.43 %/V fast_hot | 0.5 %/V |
+| DC PSRR, sleep | −55.9 dB | −37.6 dB fast_hot, −39.3 dB slow_cold | printed |
+| FAST power-up to 1 % | 12.4 ms | 2.42 ms fast_hot | 2 ms, out of reach |
+| Largest voltage across a thin oxide | 0.057 V | 0.129 V fast_hot | 1.1 V |
+| Mode shift | 0.09 % | 0.49 % fast_hot | 0.5 % |
+| Q1 against Q2 collector current, sleep and FAST | −4.96 and −4.98 % | −1.85 and −1.95 % fast_hot | ±0.5 % (project rows), not met |
+| Stack unit against ML unit current, sleep and FAST | −3.07 and −3.21 % | −0.58 and −1.20 % fast_hot | ±0.5 % (project rows), not met |
+| VREF after a sleep-to-FAST edge | falls 575 mV, back within 1 % in 18.1 ms | 455 mV, 2.0 ms fast_hot | 50 mV and 2 ms (project rows), not met |
+| VREF after a FAST-to-sleep edge | rises 379 mV, back within 1 % in 45.6 ms | 380 mV, 8.0 ms fast_hot | 50 mV and 50 ms (project rows) |
+| VREF after a 100 us dip to 0.5 V | −0.195 mV | −0.008 mV fast_hot | ±1 mV (project row) |
 
-slow_cold gives no figure for the sweeps, the mode bench, the FAST power-up and the brownout: a settled FAST VREF there wanders about 1 mV at the project's tolerances, above the sweeps' 0.3 mV band and the 0.1 % check of the startup bench, and the mode and brownout runs are longer than the 25 minutes that CI gives them.
+slow_cold gives no figure for the tc and line sweeps, the mode bench, the FAST power-up and the brownout: a settled FAST VREF there wanders about 1 mV or more at the project's tolerances, above the sweeps' 0.3 mV band and the 0.1 % check of the startup bench, the mode run is longer than the 25 minutes that CI gives it, and the brownout run stops with a timestep too small as the supply falls into its dip.
 
 The start-up pulls PG at about ten times the core's current and lets go at about half the mirror's final current, so VREF rises from below in both modes (`doc/notes/start-up-slew.rst`, `doc/notes/start-up-overshoot.rst`). The drawn core of `layout/` predates the present circuit and no longer matches it. What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
 
@@ -64,7 +65,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib, klayout). CI runs `bash .ci/run`, which checks for the tools and calls `make check`.
 
-`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`).
+`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit b0022f2, `make typical` took 2 minutes 55 seconds on 8 cores, with two other ngspice runs beside it, and exited 0. The whole `bash .ci/run` in a second clean clone with an empty HOME at the same commit took 43 minutes 49 seconds on 8 cores, with one other ngspice run beside it for its first 21 minutes, and ended `SIGNOFF OPEN` with the planted fault caught. The slow_cold mode and brownout runs, each cut at 25 minutes, and the slow_cold vref power-up of about 20 minutes set that time, so CI is still above the 30 minutes it aims at.
 
 ## Layout of the project
 
