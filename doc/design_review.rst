@@ -299,9 +299,9 @@ core and are answered with its redraw. The others and their state in this versio
    * - G10
      - The budgets limited a level, not its change over temperature and between modes.
      - high
-     - The residual rows limit each level in both modes. Their change over 0 to 70 C is not
-       measured yet, and the off-switch leakage summed over the twelve stack nodes is not
-       tabulated yet (listed).
+     - The residual rows limit each level in both modes. At typical in sleep the stack figure
+       moves from −3.07 % at 27 C to −2.45 % at 70 C, and the off banks take 0.13 % of a unit's
+       current summed over the twelve nodes at 70 C, both above budget (listed).
      - mode bench; tc bench at every corner
    * - G11
      - A well shared with its bank makes the sleep well loss nine times larger.
