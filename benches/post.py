@@ -74,8 +74,8 @@ def power(folder):
     emit("sleep_nw", -1e9 * average(time, current * supply, time[-1] * 2 / 3, time[-1]))
 
 
-def brownout(folder):
-    traces = read_traces(folder / "brownout.raw", ["v(vref)", "v(vdd)"])
+def brownout(traces):
+    """Figures of a supply dip from the sleep-mode record of VREF and VDD (time, v(vref), v(vdd))."""
     time, volts, supply = traces["time"], traces["v(vref)"], traces["v(vdd)"]
 
     # find the dip after the ramp
@@ -133,21 +133,30 @@ def edges(time, level, threshold):
 
 ML_UNIT = "@n.xdut.xcore.xml1.nsg13_lv_pmos"
 STACK_UNIT = "@n.xdut.xcore.xstack.xu6.nsg13_lv_pmos"
+DEVICES = {"q1": "xq1.xq1", "q2": "xq2.xq1", "q1_bank": "xq1b", "q2_bank": "xq2b"}
+COLLECTORS = {device: device_current(f"@q.xdut.xcore.{path}.qnpn13g2", "ic") for device, path in DEVICES.items()}
+UNITS = {"ml": device_current(ML_UNIT, "ige"), "stack": device_current(STACK_UNIT, "ige")}
+MODE_TRACES = ["v(vref)", "v(fast)"] + list(COLLECTORS.values()) + list(UNITS.values())
 
 
-def mode(folder):
-    devices = {"q1": "xq1.xq1", "q2": "xq2.xq1", "q1_bank": "xq1b", "q2_bank": "xq2b"}
-    names = {device: device_current(f"@q.xdut.xcore.{path}.qnpn13g2", "ic") for device, path in devices.items()}
-    units = {"ml": device_current(ML_UNIT, "ige"), "stack": device_current(STACK_UNIT, "ige")}
-    traces = read_traces(folder / "mode.raw", ["v(vref)", "v(fast)"] + list(names.values()) + list(units.values()))
+def mode(traces, sleep_end=None):
+    """Figures of the FAST, sleep and FAST again record (time and MODE_TRACES).
+
+    The sleep window ends at sleep_end where the record holds sleep on after its judged part.
+    """
+    names, units = COLLECTORS, UNITS
     time, volts = traces["time"], traces["v(vref)"]
     to_sleep, to_fast = edges(time, traces["v(fast)"], 0.5 * numpy.max(traces["v(fast)"]))
+    if sleep_end is None:
+        sleep_end = to_fast - EDGE_GUARD
+    if not to_sleep < sleep_end <= to_fast - EDGE_GUARD:
+        raise MeasureError(f"the sleep window ends at {sleep_end:g} s, outside {to_sleep:g} to {to_fast:g} s")
 
     # settled in each of the three windows
     # Each window ends 0.2 ms before its edge, because VREF moves as soon as the FAST pin reaches the buffer.
     first_time, first_volts = before(time, volts, to_sleep - EDGE_GUARD)
     settling_time(first_time, first_volts, 0.0)
-    sleep_time, sleep_volts = before(time, volts, to_fast - EDGE_GUARD)
+    sleep_time, sleep_volts = before(time, volts, sleep_end)
     recover_sleep = settling_time(sleep_time, sleep_volts, to_sleep)
     recover_fast = settling_time(time, volts, to_fast)
     sleep, fast = sleep_volts[-1], volts[-1]
@@ -168,7 +177,7 @@ def mode(folder):
         return value_at(time, traces[name], when)
 
     counts = {"q1": 24, "q2": 192, "q1_bank": 1, "q2_bank": 1}
-    for label, when, suffixes in (("sleep", to_fast - EDGE_GUARD, ("",)), ("fast", time[-1], ("", "_bank"))):
+    for label, when, suffixes in (("sleep", sleep_end, ("",)), ("fast", time[-1], ("", "_bank"))):
         collector = {device: sum(counts[device + suffix] * pin(names[device + suffix], when) for suffix in suffixes)
                      for device in ("q1", "q2")}
         emit(f"collector_{label}_pct", 100.0 * (collector["q1"] / collector["q2"] - 1.0))
@@ -177,11 +186,11 @@ def mode(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("vref", "power", "brownout", "startup", "mode"))
+    parser.add_argument("bench", choices=("vref", "power", "startup"))
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        {"vref": vref, "power": power, "brownout": brownout, "startup": startup, "mode": mode}[arguments.bench](folder)
+        {"vref": vref, "power": power, "startup": startup}[arguments.bench](folder)
     except MeasureError as error:
         print(f"{arguments.bench} figures failed: {error}", file=sys.stderr)
         sys.exit(1)

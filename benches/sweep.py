@@ -15,8 +15,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from restref_measure import MeasureError, NotSettled  # noqa: E402
-from restref_measure.figures import box_tc_ppm, emit, line_pct_per_v  # noqa: E402
-from restref_measure.state import node_voltages, trace  # noqa: E402
+from restref_measure.figures import box_tc_ppm, emit, line_pct_per_v, settling_time  # noqa: E402
+from restref_measure.state import join, node_voltages, trace, traces  # noqa: E402
 
 # power up coarse, then settle tight from the coarse run's last state
 # Once settled, the coarse run is about ten times cheaper, but VREF wanders by about 1 mV in it, so its
@@ -34,6 +34,10 @@ DRIVEN = ("vdd", "fin")
 TEMPERATURES = [10.0 * step for step in range(8)]
 SUPPLIES = [1.6, 1.8, 2.2, 2.6, 3.0, 3.3]
 RAMP = 10e-6
+EDGE = 10e-9
+# a run across an edge, which comes at EDGE_AT
+EDGE_AT = 0.5e-3
+EDGE_RUN = 1.5e-3
 
 # sleep settles on the 0.1 pF load, FAST on the ninefold stack
 # A tight part of STEP_SECONDS spans five times the slowest sleep pole at typical (9 ms) and twice it at
@@ -69,50 +73,75 @@ def progress(text):
 class Chain:
     """Transients that each start from the last one's final node voltages."""
 
-    def __init__(self, folder, mode, stop=None):
+    def __init__(self, folder, mode, stop=None, steps=200, currents=()):
         self.folder = pathlib.Path(folder)
         self.mode = mode
         self.stop = stop or threading.Event()
+        self.steps = steps
+        self.quiet = QUIET_VOLTS
+        self.currents = list(currents)
+        self.raw = None
         self.scale = PROCESS_SCALE[os.environ["SIGNOFF_PROCESS"]]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
-    def deck(self, name, temperature, supply_from, supply_to, seconds, state, options=OPTIONS):
+    def deck(self, name, temperature, supply_from, supply_to, seconds, state, options=OPTIONS, points=30,
+             supply_points=None, edge=None, bleed=None, scaled=True, steps=None):
+        """A deck of one run.
+
+        supply_points lists (seconds, volts) of VDD in place of the ramp, edge is when FAST changes from the other
+        mode's level to this chain's own, bleed loads the supply source, scaled=False keeps seconds as given, and
+        steps replaces the chain's count of maximum steps in the run.
+        """
         header = re.sub(r"(?m)^\.temp .*$", f".temp {temperature:g}", self.header)
         fast_from, fast_to = (supply_from, supply_to) if self.mode == "fast" else (0.0, 0.0)
+        if supply_points is None:
+            vdd = f"vdd vdd 0 pwl(0 {supply_from:g} {RAMP:g} {supply_to:g})"
+        else:
+            vdd = "vdd vdd 0 pwl(" + " ".join(f"{when:.9g} {volts:.9g}" for when, volts in supply_points) + ")"
+        if edge is None:
+            vfast = f"vfast fin 0 pwl(0 {fast_from:g} {RAMP:g} {fast_to:g})"
+        else:
+            other = supply_to - fast_to
+            vfast = f"vfast fin 0 pwl(0 {other:.9g} {edge:.9g} {other:.9g} {edge + EDGE:.9g} {fast_to:.9g})"
         lines = [f"* restref {name}", header, f'.include "{self.netlist}"', f'.include "{ROOT}/spice/restref.sp"', options,
-                 f"vdd vdd 0 pwl(0 {supply_from:g} {RAMP:g} {supply_to:g})",
-                 f"vfast fin 0 pwl(0 {fast_from:g} {RAMP:g} {fast_to:g})",
+                 vdd, vfast,
                  "rfast fin fast 10k",
                  "xdut vdd 0 fast vref restref",
                  "xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u"]
+        if bleed:
+            lines += [f"rbleed vdd 0 {bleed:g}"]
         # hold every node at the last state for the first operating point
         # Without uic, so that the devices' inner nodes are solved rather than set to zero.
         if state:
             lines += [f".ic v({node})={volts:.9g}" for node, volts in state.items()]
         # 30 printed points, and a maximum step of a two-hundredth of the run
         # A maximum step of a thirtieth let gear ring, so that VREF read -0.2 V in a FAST power-up.
-        seconds *= self.scale
-        lines += [f".tran {seconds / 30:g} {seconds:g} 0 {seconds / 200:g}",
-                  ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
+        if scaled:
+            seconds *= self.scale
+        lines += [f".tran {seconds / points:g} {seconds:g} 0 {seconds / (steps or self.steps):g}", ".control"]
+        if self.currents:
+            lines += ["save all " + " ".join(self.currents)]
+        lines += ["run", "rusage all", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, temperature, supply_from, supply_to, seconds, state=None, options=OPTIONS):
+    def run(self, name, temperature, supply_from, supply_to, seconds, state=None, options=OPTIONS, **shape):
         if self.stop.is_set():
             raise PointStopped(f"{name}: not run, because another point failed")
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state, options))
+        deck.write_text(self.deck(name, temperature, supply_from, supply_to, seconds, state, options, **shape))
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
         text = failures(log.read_text(errors="replace"))
         if done.returncode != 0 or ERRORS.search(text):
             found = ERRORS.search(text)
             raise MeasureError(f"ngspice failed in {deck}: {found[0] if found else f'exit code {done.returncode}'}")
-        return self.folder / f"{name}.raw"
+        self.raw = self.folder / f"{name}.raw"
+        return self.raw
 
     def settle(self, name, temperature, supply_from, supply_to, seconds, state=None):
-        """Run until VREF moves less than QUIET_VOLTS over the last third; return (vref, state).
+        """Run until VREF moves less than the quiet band over the last third; return (vref, state).
 
         A run from nothing powers up with COARSE first, and only the tight runs after it are judged.
         """
@@ -129,12 +158,65 @@ class Chain:
             time, vref = trace(raw, "v(vref)")
             state = node_voltages(raw, skip=DRIVEN)
             tail = vref[time >= time[-1] * 2 / 3]
-            if tail.max() - tail.min() < QUIET_VOLTS:
+            if tail.max() - tail.min() < self.quiet:
                 return vref[-1], state
             supply_from = supply_to
             seconds = STEP_SECONDS[self.mode]
         raise NotSettled(f"{name}: VREF still moves {1e3 * (tail.max() - tail.min()):.3f} mV over the last third after "
                          f"{MORE_STEPS + 1} runs")
+
+    def follow(self, name, temperature, supply, seconds, state, vectors, coarse=0.0, least=0.0, points=300, **shape):
+        """Run from a settled state across an edge of FAST or the supply, then on until VREF moves less than the
+        quiet band over the last third of a tight run and passes the settled check of the time since the edge.
+
+        coarse runs that long with COARSE right after the edge, and least holds the end state with COARSE until
+        that long after the edge. Returns the joined vectors, the time at which the judged part ends, and the
+        last state.
+        """
+        # cross the edge with every timepoint kept
+        # Interpolated output fitted across the 10 ns FAST edge and printed 8.9 V and -2.6 V on VREF beside it.
+        raw = self.run(f"{name}_edge", temperature, supply, supply, EDGE_RUN, state, OPTIONS.replace(" interp", ""),
+                       scaled=False, steps=200, **shape)
+        parts = [traces(raw, vectors)]
+        state = node_voltages(raw, skip=DRIVEN)
+
+        # follow the disturbance coarse
+        if coarse:
+            raw = self.run(f"{name}_coarse", temperature, supply, supply, coarse, state, COARSE, points=points)
+            parts.append(traces(raw, vectors))
+            state = node_voltages(raw, skip=DRIVEN)
+
+        # settle tight, judged on the run and on the whole time since the edge
+        for attempt in range(MORE_STEPS + 1):
+            raw = self.run(f"{name}_{attempt}", temperature, supply, supply, seconds, state, points=points)
+            parts.append(traces(raw, vectors))
+            state = node_voltages(raw, skip=DRIVEN)
+            time, vref = parts[-1]["time"], parts[-1]["v(vref)"]
+            tail = vref[time >= time[-1] * 2 / 3]
+            record = join(parts)
+            try:
+                settling_time(record["time"], record["v(vref)"], EDGE_AT)
+                since_edge = "settled"
+            except NotSettled:
+                since_edge = "not settled"
+            progress(f"{name}_{attempt}: VREF {vref[-1]:.6f} V, {1e3 * (tail.max() - tail.min()):.3f} mV over the "
+                     f"last third, {since_edge} since the edge")
+            if tail.max() - tail.min() < self.quiet and since_edge == "settled":
+                break
+            seconds = STEP_SECONDS[self.mode]
+        else:
+            raise NotSettled(f"{name}: VREF still moves {1e3 * (tail.max() - tail.min()):.3f} mV over the last third, "
+                             f"{since_edge} since the edge, after {MORE_STEPS + 1} runs")
+
+        # hold the settled state coarse
+        settled = record["time"][-1]
+        rest = least * self.scale - (settled - EDGE_AT)
+        if rest > 0.0:
+            raw = self.run(f"{name}_hold", temperature, supply, supply, rest, state, COARSE, scaled=False)
+            parts.append(traces(raw, vectors))
+            state = node_voltages(raw, skip=DRIVEN)
+            record = join(parts)
+        return record, settled, state
 
 
 def every_point(folder, label, points, value_of):

@@ -320,6 +320,7 @@ core and are answered with its redraw. The others and their state in this versio
      - The decks took their run length from the supply.
      - medium
      - Each deck scales its run length with the corner's PMOS overlap oxide factor, which the
-       kit's corner library sets, and the sweeps with the process that the sign-off sets.
-     - vref, power, brownout, startup and mode decks; ``make crossings`` is not built yet
-       (listed)
+       kit's corner library sets, and the sweeps and the mode and brownout benches with the
+       process that the sign-off sets.
+     - vref, power and startup decks, the sweeps and the mode and brownout benches;
+       ``make crossings`` is not built yet (listed)

@@ -59,3 +59,36 @@ def trace(path, name):
     if name.lower() not in lowered:
         raise MeasureError(f"{path}: no trace {name}")
     return table[:, 0], table[:, lowered.index(name.lower())]
+
+
+def traces(path, names):
+    """Several variables of an ASCII raw file as {name: values}, with the first variable under "time"."""
+    found, table = read_ascii(path)
+    lowered = [entry.lower() for entry in found]
+    missing = [name for name in names if name.lower() not in lowered]
+    if missing:
+        raise MeasureError(f"{path}: no trace {', '.join(missing)}")
+    result = {name: table[:, lowered.index(name.lower())] for name in names}
+    result["time"] = table[:, 0]
+    return result
+
+
+def join(parts):
+    """Runs that each start from the last one's final state, as one record on one time axis.
+
+    Every run after the first loses its first point, which repeats the state that the run before ended in.
+    """
+    if not parts:
+        raise MeasureError("no runs to join")
+    names = set(parts[0])
+    if "time" not in names or any(set(part) != names for part in parts):
+        raise MeasureError("runs to join must hold the same traces and a time axis")
+    joined = {name: [parts[0][name]] for name in names}
+    end = parts[0]["time"][-1]
+    for part in parts[1:]:
+        if part["time"][0] != 0.0 or len(part["time"]) < 2:
+            raise MeasureError("a joined run must start at 0 s and hold two points or more")
+        for name in names:
+            joined[name].append(part[name][1:] + (end if name == "time" else 0.0))
+        end += part["time"][-1]
+    return {name: numpy.concatenate(values) for name, values in joined.items()}

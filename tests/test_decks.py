@@ -1,6 +1,7 @@
 """Deck options"""
 
 import pathlib
+import re
 import sys
 
 import pytest
@@ -15,7 +16,11 @@ DECKS = sorted((ROOT / "benches").glob("*.sp"))
 
 
 def test_benches_found():
-    assert len(DECKS) >= 4
+    named = set()
+    for configuration in ("signoff/restref.toml", "layout/restref_welldiode.toml"):
+        named |= set(re.findall(r'(?m)^deck = "benches/(.+)"$', (ROOT / configuration).read_text()))
+    assert named == {"vref.sp", "power.sp", "startup.sp"}
+    assert named == {deck.name for deck in DECKS}
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=[deck.name for deck in DECKS])
