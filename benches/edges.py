@@ -17,6 +17,11 @@ from restref_measure import MeasureError  # noqa: E402
 from restref_measure.state import join, traces  # noqa: E402
 from sweep import EDGE_AT, POWER_UP_SECONDS, STEP_SECONDS, Chain, progress  # noqa: E402
 
+# residual wander
+# Settled, a sleep VREF still moves 0.1 to 0.3 mV over the last third of a tight run, and at slow_cold it settled
+# 0.6 mV apart after a power-up and after FAST. A settled FAST VREF sat up to 0.4 mV apart between runs with other
+# maximum steps. mode.shift_pct therefore carries about 0.1 % of numerical spread, and brownout.restart_mv 0.3 mV.
+
 # after the FAST-to-sleep edge, a coarse run of twice the 45.6 ms in which VREF comes back within 1 % at typical
 # The tight runs after it are the ones judged, and VREF moves far less than the 1 % band in the coarse part.
 RECOVER_SECONDS = 0.1

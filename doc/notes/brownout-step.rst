@@ -26,5 +26,7 @@ The brownout bench therefore loads the supply source with 1 GOhm (``rbleed``) in
 holds the dip. At 0.5 V the load draws 0.5 nA, so the branch tolerance rises to 5e-14 A, while
 VDD stays the ideal waveform it was and the circuit sees exactly the same supply. Node voltages
 and device currents keep their tolerances. The experiment run with the load went through the dip
-and on to 12 ms (4,040 accepted and 1,644 rejected points, 11,665 iterations, 22 s). When you
-read ``i(vdd)`` of a dip run, subtract VDD / 1 GOhm.
+and on to 12 ms (4,040 accepted and 1,644 rejected points, 11,665 iterations, 22 s). In the
+brownout bench at slow_cold (``signoff sim signoff/restref.toml brownout --corner slow_cold``,
+2026-12-25) the dip run of 1.5 ms took 658 accepted and 245 rejected points, 2,100 iterations
+and 4.6 s. When you read ``i(vdd)`` of a dip run, subtract VDD / 1 GOhm.

@@ -304,3 +304,10 @@ With the chosen options a settled sleep VREF still wanders by 0.2 to 0.3 mV over
 at typical and slow_cold, and a settled FAST VREF at slow_cold by 1.3 mV, so the 0.3 mV band of
 the sweeps can fail a FAST point at slow_cold. The typical FAST tail suggests that a shorter
 maximum step, not a tolerance, removes that wander.
+
+At slow_cold that holds. Three tight FAST runs of 180 ms from the same state after a mode edge
+(experiment decks with the sign-off header of the mode bench, 2026-12-25) moved 0.47, 0.14 and
+0.04 mV over their last third with a maximum step of a two-thousandth, an eight-thousandth and
+a twenty-thousandth of the run, at 9, 25 and 56 s. Their levels sat up to 0.4 mV apart, so a
+shorter step quiets VREF but does not fix its level to better than that. The mode bench runs
+FAST with a twenty-thousandth.

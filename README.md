@@ -32,14 +32,16 @@ Figures come from the schematic, simulated with the kit's junction areas and the
 | DC PSRR, sleep | −55.9 dB | −37.6 dB fast_hot, −39.3 dB slow_cold | printed |
 | FAST power-up to 1 % | 12.4 ms | 2.42 ms fast_hot | 2 ms, out of reach |
 | Largest voltage across a thin oxide | 0.057 V | 0.129 V fast_hot | 1.1 V |
-| Mode shift | 0.09 % | 0.49 % fast_hot | 0.5 % |
-| Q1 against Q2 collector current, sleep and FAST | −4.96 and −4.98 % | −1.85 and −1.95 % fast_hot | ±0.5 % (project rows), not met |
-| Stack unit against ML unit current, sleep and FAST | −3.07 and −3.21 % | −0.58 and −1.20 % fast_hot | ±0.5 % (project rows), not met |
-| VREF after a sleep-to-FAST edge | falls 575 mV, back within 1 % in 18.1 ms | 455 mV, 2.0 ms fast_hot | 50 mV and 2 ms (project rows), not met |
-| VREF after a FAST-to-sleep edge | rises 379 mV, back within 1 % in 45.6 ms | 380 mV, 8.0 ms fast_hot | 50 mV and 50 ms (project rows) |
-| VREF after a 100 us dip to 0.5 V | −0.195 mV | −0.008 mV fast_hot | ±1 mV (project row) |
+| Mode shift | 0.19 % | 0.49 % fast_hot, 0.55 % slow_cold | 0.5 %, not met at slow_cold |
+| Q1 against Q2 collector current, sleep and FAST | −4.95 and −4.98 % | −1.85 and −1.95 % fast_hot, −11.0 and −11.3 % slow_cold | ±0.5 % (project rows), not met |
+| Stack unit against ML unit current, sleep and FAST | −3.06 and −3.34 % | −0.57 and −1.20 % fast_hot, −7.2 and −8.0 % slow_cold | ±0.5 % (project rows), not met |
+| VREF after a sleep-to-FAST edge | falls 575 mV, back within 1 % in 18.0 ms | 455 mV and 2.01 ms fast_hot, 525 mV and 123 ms slow_cold | 50 mV and 2 ms (project rows), not met |
+| VREF after a FAST-to-sleep edge | rises 378 mV, back within 1 % in 46.1 ms | 380 mV and 8.0 ms fast_hot, 279 mV and 240 ms slow_cold | 50 mV and 50 ms (project rows), not met |
+| VREF after a 100 us dip to 0.5 V | −0.013 mV | −0.008 mV fast_hot, +0.027 mV slow_cold | ±1 mV (project row) |
 
-slow_cold gives no figure for the tc and line sweeps, the mode bench, the FAST power-up and the brownout: a settled FAST VREF there wanders about 1 mV or more at the project's tolerances, above the sweeps' 0.3 mV band and the 0.1 % check of the startup bench, the mode run is longer than the 25 minutes that CI gives it, and the brownout run stops with a timestep too small as the supply falls into its dip.
+The last six rows come from the mode and brownout benches alone (`signoff sim signoff/restref.toml mode` and `brownout`, `--samples 0`, at each corner, with the project's options, on 2026-12-25). slow_cold gives no figure for the tc and line sweeps and the FAST power-up: a settled FAST VREF there wanders about 1 mV or more at the project's tolerances, above the sweeps' 0.3 mV band and the 0.1 % check of the startup bench.
+
+The mode and brownout benches (`benches/edges.py`) run each edge from a settled state. The mode bench powers up in FAST at a coarse charge tolerance and settles in tight runs, crosses the FAST-to-sleep edge in a tight run that keeps every timepoint, follows the recovery coarse and settles sleep in tight runs. It holds sleep until 200 ms (typical) after the edge, because the off banks' floating nodes still discharge and a shorter sleep makes the dip after the next edge smaller, and then crosses the sleep-to-FAST edge and settles FAST in tight runs. The brownout bench settles sleep the same way, crosses the dip in a tight run and settles again after a coarse recovery. Only the tight runs are judged, each until VREF moves less than 0.3 mV over a run's last third and passes the 0.1 % check since the edge. Settled VREF values still differ by up to about 0.6 mV between runs of other histories or maximum steps, so the mode shift carries about 0.1 % and the restart about 0.3 mV of numerical spread. The supply source of the dip run carries a 1 GOhm load, without which the run stopped with a timestep too small at slow_cold (note "Timestep too small in the supply dip").
 
 The start-up pulls PG at about ten times the core's current and lets go at about half the mirror's final current, so VREF rises from below in both modes (`doc/notes/start-up-slew.rst`, `doc/notes/start-up-overshoot.rst`). The drawn core of `layout/` predates the present circuit and no longer matches it. What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
 
@@ -65,14 +67,14 @@ Two commands do all the set-up and work on a fresh machine:
 
 Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib, klayout). CI runs `bash .ci/run`, which checks for the tools and calls `make check`.
 
-`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit b0022f2, `make typical` took 2 minutes 55 seconds on 8 cores, with two other ngspice runs beside it, and exited 0. The whole `bash .ci/run` in a second clean clone with an empty HOME at the same commit took 43 minutes 49 seconds on 8 cores, with one other ngspice run beside it for its first 21 minutes, and ended `SIGNOFF OPEN` with the planted fault caught. The slow_cold mode and brownout runs, each cut at 25 minutes, and the slow_cold vref power-up of about 20 minutes set that time, so CI is still above the 30 minutes it aims at.
+`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit b0022f2, `make typical` took 2 minutes 55 seconds on 8 cores, with two other ngspice runs beside it, and exited 0. The whole `bash .ci/run` in a second clean clone with an empty HOME at the same commit took 43 minutes 49 seconds on 8 cores, with one other ngspice run beside it for its first 21 minutes, and ended `SIGNOFF OPEN` with the planted fault caught. The slow_cold mode and brownout runs, each cut at 25 minutes then, and the slow_cold vref power-up of about 20 minutes set that time, so CI is still above the 30 minutes it aims at. The mode and brownout benches of `benches/edges.py` now finish at every corner. With `signoff sim` on 2026-12-25, beside one other ngspice run, the mode bench took 5.5 minutes at typical, 5.1 at fast_hot and 18.5 at slow_cold, and the brownout bench 3.0, 1.9 and 37 minutes. At slow_cold each tight sleep run of 300 ms costs about 10 minutes, and the brownout bench needs two or three of them, so its limit is 60 minutes. CI was not run again with these benches.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `restref_core` (which includes the output stack, `restref_stack`), `restref_startup`, `restref_modebuf`, the top `restref`, the Q1 and Q2 arrays typed out by `scripts/gen_arrays.py`, and the estimated wire loads |
-| `benches/` | ngspice decks `vref`, `power`, `brownout`, `startup`, `mode`, their figures in `post.py`, and the sweeps `tc`, `line` and `psrr` in `sweep.py`, in which every point is a power-up of its own |
+| `benches/` | ngspice decks `vref`, `power` and `startup`, their figures in `post.py`, the sweeps `tc`, `line` and `psrr` in `sweep.py`, in which every point is a power-up of its own, and the `mode` and `brownout` benches in `edges.py`, which run each edge from a settled state |
 | `restref_measure/` | the measurement code that the benches call |
 | `fit/` | characterisation of the leakage unit and the npn13G2 (`make fit`) |
 | `layout/` | `restref_core.py`, which draws the matched core from the kit's PCells, its configuration `restref_core.toml` and guide, and `rules.py`, the project's own measurement of the kit's LU.b and wide-metal spacing rules on a GDS |
