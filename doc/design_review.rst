@@ -273,8 +273,11 @@ core and are answered with its redraw. The others and their state in this versio
      - high
      - Not compensated in this version. Three times the branch current cut both errors, and
        VREF at slow_cold meets its floor. A compensation with a base follower and a
-       base-current replica was built and measured, and left out because the FAST VREF then
-       rings (``doc/notes/base-current.rst``). The residuals are printed and limited.
+       base-current replica was built twice and left out (``doc/notes/base-current.rst``). The
+       first build starved its follower at power-up. The second, with a bias under the
+       follower and a pre-charge of G1, met both budgets at typical and at slow_cold in FAST,
+       but at 70 C Q2's collector-base leakage reached the stack through P3 and the sleep TC
+       at typical rose to about 320 ppm/C. The residuals are printed and limited.
      - ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast`` rows of
        the mode bench (listed)
    * - G5

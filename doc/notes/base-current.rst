@@ -45,12 +45,11 @@ out, because with it the FAST VREF rings. In the mode bench at typical (``signof
 and 1.0348 V at 40 ms, with a period of about 20 ms, and the same ring follows the sleep-to-FAST
 edge. The sleep power-up at typical ends with a 19 ms time constant against 9 ms without it, the
 FAST power-up at slow_cold rises 1.45 % above its final value against the 1 % of ``fast_peak``,
-and the stack runs 1.77 % above ML's density at fast_hot. The cause of the ring was not
-measured. The base follower is the suspect, since it carries only the base current (7.5 pA at
-typical in sleep) into the bases of 384 units and their banks, so its pole is slow and sits
-inside the core's loop. A DC bias current under the follower would move that pole, at the cost
-of sleep power. Rebuild it from the description below, and measure the follower's pole in
-FAST before anything else.
+and the stack runs 1.77 % above ML's density at fast_hot. The swing is not a ring of the
+follower's pole. It is a slew of C1, measured in the second build below, where a bias under the
+follower and a pre-charge of G1 remove it. That build then showed why neither build can be kept
+as it is: with VCB above zero, Q2's collector-base leakage reaches the stack through P2 and P3 at
+70 C.
 
 
 Base follower (error 1)
@@ -263,3 +262,109 @@ Open points of the compensation
 - The spread was not re-run. The replica and its feed enter VREF divided by about β (4.3 % of
   the branch at typical), so a 4.5 % mirror spread of PF and PFO gives about 0.6 mV, under 1 %
   of the variance. The follower and N1, N2 set only VCB.
+
+A second build: follower bias and G1 pre-charge
+-----------------------------------------------
+
+The compensation above was rebuilt on the circuit of commit e6d8274 (Q3 as two units) and
+measured in experiment power-ups of the schematic core, start-up and mode buffer with the bench
+load and the estimated wire loads. FAST runs and the typical sleep run used the project's
+options, the other sleep runs chgtol = 1e-15 and abstol = 1e-16. The circuit was not merged,
+for the reason given at the end of this section.
+
+Follower starvation
+   In a FAST power-up at typical, C1 and X start about 260 mV below their settled level and
+   rise at about 10 mV/ms for 25 ms. During that time the follower carries 0.1 to 0.6 pA
+   against its settled 67 pA. The bases are fed instead by the displacement current of the
+   collector-base capacitance as C1 and X rise, so C1 is charged only by the mirror's excess
+   current, about 3 % of the branch (PG sits 1 mV low). VREF settles only when C1 arrives, at
+   about 40 ms. The replica's collector node PRX starves in the same way and its follower comes
+   on at about 25 ms. This is the swing that the first build showed in FAST.
+
+Follower bias
+   A diode-connected npn13G2 unit on BASE (an Nx = 8 unit on BB in FAST) runs at Q1's density,
+   so it draws a twenty-fourth of Q1's current through the follower in either mode and at every
+   corner. With one, two or three such units PG settled in 12 ms in a FAST power-up at typical
+   against more than 30 ms without, and 50 pA or 200 pA from an ideal source did the same. Three
+   units cost 22 pA at typical in sleep, one unit 7.5 pA.
+
+G1 pre-charge
+   A 0.3/10 um PMOS from VDD to G1, gated by the detector node D of the start-up, holds G1 high
+   until the mirror current passes the detector's reference. C1 then approaches its level from
+   above, where Q1 pulls it down with its full transconductance, instead of from below. This
+   replaced the start-up path from G1 to the base, which in FAST at slow_cold still took 2 %
+   of P1's current. An injector from SU into the base was tried first and drew 15 nA (0.3/10 um)
+   or 6.7 nA (two 0.15/10 um in series) for 20 to 50 ms at slow_cold, with VREF 5 % above its
+   final value after the kill.
+
+Replica at a twelfth
+   Sixteen units fed with a twelfth of P2 (5 um PR devices) and a 1:1 mirror of 1/4 um devices
+   into VREF halve the replica's pole against eight units at a twenty-fourth and a 1:2 mirror of
+   1/10 um devices. A pre-charge of PRX from D, like G1's, put the sleep VREF at slow_cold at
+   1.595 V after 20 ms, because the replica's follower then drives the mirror hard, so it was
+   taken out. Without it the replica still arrives last, at about 20 ms in FAST at typical.
+
+P1 headroom
+   With the follower G1 sits at VBE plus two VGS, 1.48 V in FAST at slow_cold against its
+   1.6 V supply, so P1 had 0.12 V and passed 0.63 % less than P2. N1 and N2 at 240/1 um and
+   the follower at 20/1 um bring this to 0.16 %.
+
+.. list-table:: Residuals of the second build (one bias unit unless stated)
+   :header-rows: 1
+
+   * - Run (corner, mode, temperature)
+     - I_C1 against I_C2
+     - Stack unit against ML unit
+     - VREF
+   * - ``I_typ_sleep`` (typical, sleep, 27 C, three bias units)
+     - −0.03 %
+     - +0.39 %
+     - 1.0182 V
+   * - ``K_typ_fast`` (typical, FAST, 27 C)
+     - −0.05 %
+     - +0.22 %
+     - 1.0168 V
+   * - ``K_t0_sleep`` (typical, sleep, 0 C)
+     - 0.00 %
+     - +0.30 %
+     - 1.0143 V
+   * - ``K_t70_sleep`` (typical, sleep, 70 C)
+     - −0.24 %
+     - +2.35 %
+     - 1.0376 V
+   * - ``K_sc_sleep`` (slow_cold, sleep)
+     - +0.05 %
+     - +0.91 %
+     - 0.9909 V
+   * - ``K_sc_fast`` (slow_cold, FAST)
+     - −0.16 %
+     - +0.10 %
+     - 0.9854 V
+
+Each figure is the mean over the last 30 % of the run. Without the compensation (``B_sc_fast``,
+the circuit of commit e6d8274, FAST at slow_cold, 300 ms at the project's options) Q1 ran
+11.25 % below Q2 and the stack 7.44 % below ML's density, and VREF settled at 0.910 V. With it,
+the FAST power-up at slow_cold stayed within 1 % of its final value from 89 ms against 118 ms,
+with no overshoot, the one at typical from 20.1 ms against 12.9 ms, and the sleep power-ups
+from 54 ms at typical and 289 ms at slow_cold. The sleep
+supply current at typical rose from 393 pA to 455 pA with three bias units (0.82 nW), of which
+about 16 pA come from the larger ΔVBE, 15 pA from the replica's feed and 7.5 pA from the base
+current now drawn from VDD.
+
+Why the second build was not kept
+   At typical and 70 C the collector-base leakage of the 192 junctions on C1 (11.6 pA, read at
+   the dummies) and of Q2's collectors exceeds the base current and the bias together. The
+   follower falls to 1.2 pA, VCB to 62 mV, and the replica's follower to 0.03 pA. P2 supplies
+   Q2's share of that leakage, P3 copies it into the stack, and the replica, whose follower
+   is now off, cannot take it back out, so the stack runs 2.35 % above ML's density. The
+   sleep VREF at typical then rises 23 mV from 0 to 70 C, about 320 ppm/C by the box method
+   before any change of Q3, against 47.1 ppm/C for the uncompensated circuit, whose Q2 runs at
+   VCB = 0 and has no such leakage. Even from 0 to 27 C the full ΔVBE adds about 140 uV/C,
+   which would take Q3 at about five times its present area to centre.
+
+   A follower holds VCB at a VGS, so any compensation of this kind brings the leakage in. It
+   must either let the replica's injection fall below zero (a bias on the replica's follower
+   with a matched sink on VREF, whose own base current leaves about 0.2 % at typical and
+   0.55 % at slow_cold), or take Q2's collector-base leakage out of P3's reference at Q2's own
+   VCB. Neither has been built.
+
