@@ -13,28 +13,60 @@ mode (rows ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``dens
 each limited to ±0.5 %). At three times the first circuit's branch current the errors are a
 third smaller than they were, and VREF at slow_cold meets its floor.
 
-.. list-table::
+.. list-table:: Residuals without compensation
    :header-rows: 1
 
-   * - Run
+   * - Run (corner, mode, temperature)
      - I_C1 against I_C2
      - Stack unit against ML unit
      - VREF
-   * - mode, typical, sleep
-     - −4.96 %
-     - −3.06 %
-     - 0.998 V
-   * - mode, typical, FAST
-     - −4.99 %
-     - −3.20 %
-     - 0.997 V
+   * - ``B_t0_sleep`` (typical, sleep, 0 C)
+     - −4.67 %
+     - −3.04 %
+     - 0.9813 V
+   * - ``B_t0_fast`` (typical, FAST, 0 C)
+     - −4.78 %
+     - −3.13 %
+     - 0.9805 V
+   * - ``B3_typ_fast_t`` (typical, FAST, 27 C)
+     - −4.98 %
+     - −3.13 %
+     - 0.9795 V
+   * - ``B_t70_sleep`` (typical, sleep, 70 C)
+     - −4.93 %
+     - −2.47 %
+     - 0.9823 V
+   * - ``B_t70_fast`` (typical, FAST, 70 C)
+     - −4.92 %
+     - −3.14 %
+     - 0.9781 V
+   * - ``B_fh_sleep`` (fast_hot, sleep)
+     - −1.80 %
+     - −0.57 %
+     - 1.0457 V
+   * - ``B_fh_fast`` (fast_hot, FAST)
+     - −1.95 %
+     - −1.22 %
+     - 1.0405 V
+   * - ``B_sc_sleep`` (slow_cold, sleep)
+     - −11.0 %
+     - −6.64 %
+     - 0.915 V
+   * - ``B_sc_fast`` (slow_cold, FAST)
+     - −11.25 %
+     - −7.44 %
+     - 0.9102 V
 
-The figures come from ``signoff sim signoff/restref.toml mode --corner typical`` on 2026-12-25
-at commit 79e8edb, and the vref bench at the same commit gave 0.9979 V at typical and 1.0670 V at
-fast_hot. At slow_cold the vref bench gave 0.9288 V on the circuit of commit 4a6c712, which has
-the same core and the earlier start-up. The first circuit, at a third of today's current, had
-left ΔVBE at 44.7 mV against 48.9 mV and the stack at 88.7 % of ML's density at slow_cold, and
-VREF at 0.874 V.
+These are experiment power-ups of the circuit of commit e6d8274 (schematic core, start-up and
+mode buffer, bench load, estimated wire loads), each figure the mean over the last 30 % of the
+run. The FAST runs and the fast_hot sleep run used the project's options, the other sleep runs
+chgtol = 1e-15 and abstol = 1e-16, whose settled VREF wanders 3 to 6 mV. The mode bench on the
+same circuit gives −4.96 % and −3.07 % at typical in sleep, and gives no figure at slow_cold
+within its 25 minutes. The residuals change by more than the 0.1 % that the budget allows:
+0.26 % (collector) and 0.57 % (density) from 0 to 70 C in sleep, and 0.68 % (density) between
+the modes at typical and 70 C. At slow_cold VREF keeps about 10 mV above its 0.90 V floor. The
+first circuit, at a third of today's current, had left ΔVBE at 44.7 mV against 48.9 mV and the
+stack at 88.7 % of ML's density at slow_cold, and VREF at 0.874 V.
 
 A compensation that was built and left out
 ------------------------------------------
