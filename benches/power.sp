@@ -1,12 +1,17 @@
 * restref power: sleep supply power
 .include ../spice/restref.sp
-* Settled, VREF still wanders 0.2 to 0.3 mV at these tolerances, and a looser chgtol widens that.
-.option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
+* power up coarse, settle tight
+* The power-up runs at chgtol = 1e-16 and the last 40 % at the project's 1e-17, so the third that the post
+* judges comes from tight options alone, where VREF still wanders 0.2 to 0.3 mV. Against an all-tight run the
+* vref bench moved by under 0.1 mV and 2 ms of settling at every corner, for 40 to 60 % of the time.
+.option gmin=1e-18 abstol=1e-17 chgtol=1e-16 reltol=1e-4 method=gear rshunt=1e16
 
 * run length from the oxide corner, as in the vref bench
 .param oxide = {sg13g2_lv_pmos_toxovo}
 .param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
 .param tstop = {120m * scale}
+.param ttight = {0.6 * tstop}
+.csparam ttight = {ttight}
 
 * supply ramp, FAST held low
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -19,7 +24,11 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 .tran 10u {tstop} 0 {tstop / 150}
 .control
 save v(vref) i(vdd) v(vdd)
+stop when time > $&ttight
 run
+delete all
+option chgtol=1e-17
+resume
 write power.raw
 .endc
 .end

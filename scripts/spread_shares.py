@@ -29,9 +29,9 @@ CELL_FILES = ["restref_core.sp", "restref_stack.sp", "restref_arrays.sp", "restr
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 NPN = ("npn13G2",)
 
-# sign-off samples row of the whole run of 2026-12-24: mean and sigma/mean
-SAMPLES_MEAN_V = 0.9732
-SAMPLES_SIGMA_PCT = 0.94
+# sign-off samples row of the clean-clone CI run of 2026-12-25 at commit e6d8274: mean and sigma/mean
+SAMPLES_MEAN_V = 0.9792
+SAMPLES_SIGMA_PCT = 0.79
 
 # device groups: name, subcircuit, instance pattern
 GROUPS = [

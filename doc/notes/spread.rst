@@ -75,9 +75,9 @@ It prints each run as it ends and then the table, and leaves the decks and
 Results
 -------
 
-The table comes from ``python3 scripts/spread_shares.py --out /tmp/spread/run1 -j 2`` on
-2026-12-24, the same command that ``make spread`` runs. Its 36 runs took 63 minutes on 2
-cores, with other simulations on the machine. The nominal run gave Vref = 0.9733 V.
+The table comes from ``make spread`` on 2026-12-25 at commit e6d8274 (ML as twelve units, P3 as
+seven devices, Q3 as two units). Its 36 runs took 45 minutes on 2 cores, with other
+simulations on the machine. The nominal run gave Vref = 0.9795 V.
 
 .. list-table:: Each group's sigma of Vref at typical, 27 C
    :header-rows: 1
@@ -86,45 +86,46 @@ cores, with other simulations on the machine. The nominal run gave Vref = 0.9733
      - Sigma of Vref (mV)
      - Share of the variance (%)
    * - Q1, 24 units
-     - 6.60
-     - 64.8
-   * - P3, four 15u/10u
-     - 2.65
-     - 10.5
-   * - Q3, one unit
-     - 2.46
-     - 9.0
-   * - P2, four 60u/10u
-     - 2.19
-     - 7.2
+     - 6.79
+     - 67.9
+   * - P3, seven 8.75u/10u
+     - 2.77
+     - 11.3
    * - Q2, 192 units
-     - 2.06
-     - 6.3
+     - 2.09
+     - 6.4
+   * - Q3, two units
+     - 2.01
+     - 6.0
+   * - P2, four 60u/10u
+     - 2.00
+     - 5.9
    * - P1, four 60u/10u
-     - 0.79
-     - 0.9
-   * - N1
-     - 0.68
-     - 0.7
+     - 0.99
+     - 1.4
    * - N2
-     - 0.58
-     - 0.5
+     - 0.47
+     - 0.3
    * - remaining devices (four seeds)
-     - 0.22
-     - 0.1
-   * - ML, four units
-     - 0.21
-     - 0.1
+     - 0.46
+     - 0.3
    * - stack, twelve units
-     - 0.12
-     - 0.0
+     - 0.35
+     - 0.2
+   * - ML, twelve units
+     - 0.31
+     - 0.1
+   * - N1
+     - 0.26
+     - 0.1
    * - all groups, root sum of squares
-     - 8.20
+     - 8.24
      - 100
 
-The sum is σ/μ = 0.84 %, against 0.94 % from the sign-off's 30 samples. A sigma from 30
-samples is uncertain by about 13 %, so the two agree. Read the table as shares, and scale the
-sum up by the ratio 0.94/0.84 when you compare a resized design with the sample row.
+The sum is σ/μ = 0.84 %, against 0.79 % (7.78 mV of 0.9792 V) from the sign-off's 30 samples
+in the clean-clone CI run of the same commit. A sigma from 30 samples is uncertain by about
+13 %, so the two agree. Read the table as shares, and scale the sum down by the ratio 0.79/0.84
+when you compare a resized design with the sample row.
 
 Almost all of each group's spread comes from one parameter:
 
@@ -137,64 +138,64 @@ Almost all of each group's spread comes from one parameter:
      - Mobility
      - Width or area
    * - Q1
-     -
-     -
-     -
-     - −6.60
+     - 
+     - 
+     - 
+     - −6.79
    * - Q2
-     -
-     -
-     -
-     - +2.06
+     - 
+     - 
+     - 
+     - +2.09
    * - Q3
-     -
-     -
-     -
-     - −2.46
+     - 
+     - 
+     - 
+     - −2.01
    * - P3
-     - −2.65
-     - −0.01
+     - −2.75
+     - −0.27
+     - +0.11
      - +0.05
-     - +0.04
    * - P2
-     - +2.18
-     - +0.24
-     - −0.08
-     - −0.03
+     - +1.99
+     - +0.18
+     - −0.15
+     - +0.03
    * - P1
-     - −0.78
-     - −0.06
-     - −0.05
-     - +0.07
+     - −0.97
+     - −0.14
+     - −0.15
+     - 0.00
    * - N1
-     - +0.67
-     - +0.10
-     - −0.10
+     - +0.13
      - +0.01
+     - −0.22
+     - +0.04
    * - N2
-     - −0.53
-     - +0.15
-     - +0.08
-     - +0.17
+     - −0.41
+     - −0.13
+     - −0.06
+     - −0.18
    * - ML
      - 0.00
-     - +0.08
-     - 0.00
      - −0.20
-   * - stack
-     - +0.02
      - 0.00
-     - +0.08
-     - −0.09
+     - −0.23
+   * - stack
+     - −0.12
+     - −0.18
+     - −0.21
+     - −0.18
 
 Note that moves below about 0.2 mV are at the noise floor of the bench. VREF still drifts by
-−230 to +130 uV over the last tenth of the 220 ms power-up, and that drift changes from run to
-run with the smallest change of the circuit. The ML and stack rows are therefore zero within
-the noise. The leakage units, although they carry the current, hardly spread, because ML and
-every stack unit are the same device at the same density.
+−170 to +250 uV over the last tenth of the power-up, and that drift changes from run to run
+with the smallest change of the circuit. The ML and stack rows are therefore zero within the
+noise. The leakage units, although they carry the current, hardly spread, because ML and every
+stack unit are the same device at the same density.
 
 P2 acts through both copies. Its threshold moves P1's current and P3's current the same way,
-so its part is about P1's plus half of P3's (P3 has a quarter of P2's gate area).
+so its part is about P1's plus P3's, with opposite signs.
 
 The Q1 figure agrees with a hand estimate: 10 % over √24 instances is 2.0 % of Q1's area,
 VT·2.0 % is 0.53 mV of ΔVBE, and the stack multiplies it by twelve.
@@ -202,9 +203,10 @@ VT·2.0 % is 0.53 mV of ΔVBE, and the stack multiplies it by twelve.
 Sizes for 0.8 %
 ---------------
 
-The aim is σ/μ ≤ 0.8 %, which is 7.8 mV at 0.973 V. The figures below scale the table (the
-npn13G2 area by the square root of the instance count, the MOS threshold by the square root
-of the gate area). They were not simulated.
+The aim is σ/μ ≤ 0.8 %, which is 7.8 mV at 0.98 V. The sample row gives 0.79 % and the sum of
+the table 0.84 %, so the design sits at the aim with no margin. The figures below scale the
+table (the npn13G2 area by the square root of the instance count, the MOS threshold by the
+square root of the gate area). They were not simulated.
 
 .. list-table:: Resizing options
    :header-rows: 1
@@ -214,60 +216,38 @@ of the gate area). They were not simulated.
      - Scaled to the sample row
      - Cost
    * - Q1 and Q2 doubled to 48 and 384 units
-     - 0.68 %
-     - 0.76 %
-     - See below
-   * - Q3 as eight units, with a thirteenth stack unit
-     - 0.81 %
-     - 0.90 %
+     - 0.67 %
+     - 0.63 %
      - See below
    * - P3 at four times its gate area
-     - 0.81 %
-     - 0.90 %
-     - See below
+     - 0.80 %
+     - 0.76 %
+     - 1,800 um² more gate on PG
    * - P1 and P2 at twice their gate area
      - 0.83 %
-     - 0.92 %
+     - 0.78 %
      - 4,800 um² more gate on PG
-   * - Q3 as eight units and P3 at four times its area
-     - 0.77 %
-     - 0.86 %
-     - both costs
-   * - Q1 and Q2 doubled, and Q3 as eight units
-     - 0.63 %
-     - 0.71 %
-     - both costs
 
-Doubling Q1 and Q2 is the only single change that reaches 0.8 % on both readings. Its costs
-are as follows:
+Doubling Q1 and Q2 is the only change that gives a clear margin. Its costs are as follows:
 
 - The ratio stays 1:8, so ΔVBE and the TC stay in place to first order. The density halves,
-  so the base-current shortfall of ΔVBE grows a little (see the note VREF falls at
-  slow_cold), and the tc bench must confirm the TC.
+  so the base-current shortfall of ΔVBE grows (``doc/notes/base-current.rst``), and the tc
+  bench must confirm the TC.
 - C1 must keep Q2's count of collector junctions, so its dummies double to 336. With the
-  banks doubled too, to keep the FAST density, the core array gains 384 Nx = 1 units (about
-  23,000 um² at the 6.7 um by 9.1 um pitch) and the bank array 384 Nx = 8 units (about
-  69,000 um²). That is roughly 24 % on the 388,440 um² of the drawn core.
+  banks doubled too, to keep the FAST density, the core array gains 384 Nx = 1 units and the
+  bank array 384 Nx = 8 units, roughly a quarter more area on the drawn core, and each
+  simulation carries about 600 more npn13G2 instances.
 - Twice the junction capacitance sits on C1 and X, which slows the power-up and the mode
   edges that already miss their rows.
 
-Q3 as eight separate units in parallel lowers VBE3 by VT·ln 8, which is the core's ΔVBE, so a
-thirteenth stack unit restores Vref and its slope. Its cost is seven more Nx = 1 units, a Q3
-bank of eight Nx = 8 devices in place of one, and one stack position with its bank of eight leakage
-units and a switch (about 3,000 um² of leakage units). Note that each stack unit drops
-50.2 mV against ΔVBE = 52.8 mV at typical, so the thirteenth unit leaves Vref 3.6 mV low and
-moves the TC by about 9 ppm/C, which the tc bench must check. The larger stack also needs
-more charge in a FAST power-up.
-
-P3 at four times its area keeps its ratio to P2 as eight 30u/10u devices in series, 2,400 um²
-of gate against 600 um² now. The TC does not move. The gate on PG grows from 5,400 to
-7,200 um². PG already sets the FAST-to-sleep swing and its recovery, and it would carry a
+P3 at four times its area keeps its ratio to P2 with seven 35u/10u devices in series. The TC
+does not move. PG already sets the FAST-to-sleep swing and its recovery, and it would carry a
 third more gate.
 
 What was not run
 ----------------
 
-None of the resized designs was simulated, and the sign-off's samples row was not run for
-this note. The equal-sensitivity assumption for the four series devices of P1, P2 and P3 and
+None of the resized designs was simulated. The sample figure comes from the CI run named
+above, not from a run made for this note. The equal-sensitivity assumption for the four series devices of P1, P2 and P3 and
 the linearity of the one-sigma moves were not checked by separate runs. The remaining devices
 were drawn with four seeds only, which bounds their part but does not measure it closely.
