@@ -304,3 +304,45 @@ With the chosen options a settled sleep VREF still wanders by 0.2 to 0.3 mV over
 at typical and slow_cold, and a settled FAST VREF at slow_cold by 1.3 mV, so the 0.3 mV band of
 the sweeps can fail a FAST point at slow_cold. The typical FAST tail suggests that a shorter
 maximum step, not a tolerance, removes that wander.
+
+Coarse and tight in one deck
+----------------------------
+
+The vref and power decks run the same split in one ngspice run. They start at
+``chgtol = 1e-16``, stop at 60 % of the run (``stop when``), set ``chgtol = 1e-17`` and resume,
+so the last third that the post judges is tight. The runs below were made with
+``signoff sim signoff/restref.toml BENCH --corner CORNER --samples 0`` on 2026-12-25 at commit
+4ffc434, against the all-tight decks of the clean-clone CI run at commit e6d8274. Both machines
+carried other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - All tight
+     - Coarse, then tight
+   * - vref, typical
+     - 0.97953 V, settled in 47.92 ms, 244 s
+     - 0.97947 V, settled in 47.87 ms, 93 s
+   * - vref, fast_hot
+     - 1.04567 V, settled in 8.46 ms, 126 s
+     - 1.04570 V, settled in 8.48 ms, 48 s
+   * - vref, slow_cold
+     - 0.91190 V, settled in 264.1 ms, 1,339 s
+     - 0.91194 V, settled in 265.9 ms, 752 s
+   * - power, typical
+     - 0.70683 nW, 238 s
+     - 0.70683 nW, 99 s
+
+In an experiment copy of the typical vref deck that switched at half the run, the coarse half
+took 9.6 s (2,036 accepted and 808 rejected points) and the tight half 91 s (23,812 and 9,454),
+against 149 s (36,821 and 14,594) all tight. Note that ``stop when`` stays armed after it
+fires, so the deck must ``delete all`` before it resumes, or the run ends one step later.
+
+Hazard
+------
+
+Loose options can settle on a false state. A sleep power-up at fast_hot with ``chgtol = 1e-15``
+and ``abstol = 1e-16`` ended at VREF = 0.318 V with 512 nA from the supply, where the project's
+options give 1.0457 V and 2.83 nA (experiment runs of the circuit of commit e6d8274). Judge only
+runs at the project's options.
