@@ -400,3 +400,50 @@ Why the second build was not kept
    0.55 % at slow_cold), or take Q2's collector-base leakage out of P3's reference at Q2's own
    VCB. Neither has been built.
 
+
+A third build: the follower gated from G1
+-----------------------------------------
+
+A follower gated from G1 rather than C1, at the current density of N1, holds Q1 and Q2 at VCB
+near zero. Its bias (four diode units on BASE, four Nx = 8 units on BB in FAST) keeps it at
+about a sixth of Q1's current, and its width (0.67/4 um against N1's 4/4 um) matches N1's
+density at that bias, so VCB is the follower's excess VGS for the base current alone, and
+never negative. G1 stays at VBE plus one VGS as in this version, so P1 keeps its headroom, and
+C1 follows G1 through N1, so nothing starves at power-up and no pre-charge is needed. This
+build compensates the first error only. It was measured in experiment power-ups on the
+circuit of commit 4ffc434 (``V_`` runs, the options of the second build).
+
+.. list-table:: Residuals of the third build (no replica)
+   :header-rows: 1
+
+   * - Run (corner, mode, temperature)
+     - I_C1 against I_C2
+     - Stack unit against ML unit
+     - VCB
+   * - ``V_t0_sleep`` (typical, sleep, 0 C)
+     - −0.01 %
+     - −3.31 %
+     -
+   * - ``V_t27_sleep`` (typical, sleep, 27 C)
+     - −0.02 %
+     - −3.31 %
+     -
+   * - ``V_t70_sleep`` (typical, sleep, 70 C)
+     - −0.11 %
+     - −1.94 %
+     - 4.0 mV
+   * - ``V_typ_fast`` (typical, FAST, 27 C)
+     - −0.03 %
+     - −3.12 %
+     -
+   * - ``V_sc_fast`` (slow_cold, FAST)
+     - −0.08 %
+     - −7.16 %
+     -
+
+The FAST power-up at typical stayed within 1 % of its final value from about 13 ms, as without
+the follower. Even 4 mV of VCB lets an eighth of the saturated collector-base leakage through
+at 70 C, which moves the stack's density by 1.4 % from 27 to 70 C against 0.6 % without the
+follower, and the sleep VREF at typical rises 9.5 mV from 27 to 70 C. A replica for the second
+error would have to sit at the same VCB near zero, and its follower, whose current is the
+measurement, cannot carry a bias. This is the open design question of the compensation.
