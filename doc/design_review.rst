@@ -277,7 +277,10 @@ core and are answered with its redraw. The others and their state in this versio
        first build starved its follower at power-up. The second, with a bias under the
        follower and a pre-charge of G1, met both budgets at typical and at slow_cold in FAST,
        but at 70 C Q2's collector-base leakage reached the stack through P3 and the sleep TC
-       at typical rose to about 320 ppm/C. The residuals are printed and limited.
+       at typical rose to about 320 ppm/C. A third, a follower from G1 at VCB near zero,
+       holds the first error within 0.11 % at every point measured, but still lets enough
+       leakage through at 70 C to move the stack's density by 1.4 %, and has no replica yet.
+       The residuals are printed and limited.
      - ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast`` rows of
        the mode bench (listed)
    * - G5
