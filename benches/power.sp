@@ -6,9 +6,8 @@
 * vref bench moved by under 0.1 mV and 2 ms of settling at every corner, for 40 to 60 % of the time.
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-16 reltol=1e-4 method=gear rshunt=1e16
 
-* run length from the oxide corner, as in the vref bench
-.param oxide = {sg13g2_lv_pmos_toxovo}
-.param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
+* run length from the oxide corner
+.include "$ROOT/benches/run_length.inc"
 .param tstop = {120m * scale}
 .param ttight = {0.6 * tstop}
 .csparam ttight = {ttight}

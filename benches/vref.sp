@@ -6,10 +6,8 @@
 * vref bench moved by under 0.1 mV and 2 ms of settling at every corner, for 40 to 60 % of the time.
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-16 reltol=1e-4 method=gear rshunt=1e16
 
-* run length from the oxide corner, which scales every branch current and so every time constant
-* The kit's overlap oxide factor is 1.04 at ss and 0.96 at ff; ss runs six times and ff half as long as tt.
-.param oxide = {sg13g2_lv_pmos_toxovo}
-.param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
+* run length from the oxide corner
+.include "$ROOT/benches/run_length.inc"
 * 120 ms is thirteen times the slowest sleep pole at typical (9 ms), so the last third is settled
 .param tstop = {120m * scale}
 .param ttight = {0.6 * tstop}

@@ -202,6 +202,10 @@ def bench_body():
     """benches/vref.sp without its include, options and control block."""
     text = (ROOT / "benches" / "vref.sp").read_text()
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\s*$", "", text)
+
+    # inline the run length, which the deck includes from the project
+    run_length = (ROOT / "benches" / "run_length.inc").read_text().split("\n", 1)[1]
+    text = re.sub(r'(?im)^\.include\s+"?\$ROOT/benches/run_length\.inc"?\s*$', lambda _: run_length, text)
     kept = [line for line in text.splitlines()[1:]
             if not re.match(r"(?i)\s*\.(include|option|end)\b", line)]
     return "\n".join(kept)

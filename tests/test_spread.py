@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from spread_shares import (  # noqa: E402
-    instance_shift, root_sum_square, sample_sigma, shifted_mos, shifted_npn, variance_shares,
+    bench_body, instance_shift, root_sum_square, sample_sigma, shifted_mos, shifted_npn, variance_shares,
 )
 
 MOS_CARD = """.subckt sg13_lv_pmos d g s b
@@ -99,3 +99,9 @@ def test_unknown_mos_library_fails(card):
 def test_unknown_npn_library_fails(card):
     with pytest.raises(RuntimeError):
         shifted_npn(card)
+
+
+def test_bench_body_carries_the_run_length():
+    body = bench_body()
+    assert ".param scale" in body
+    assert "run_length" not in body
