@@ -64,7 +64,13 @@ chgtol = 1e-15 and abstol = 1e-16, whose settled VREF wanders 3 to 6 mV. The mod
 same circuit gives −4.96 % and −3.07 % at typical in sleep, and gives no figure at slow_cold
 within its 25 minutes. The residuals change by more than the 0.1 % that the budget allows:
 0.26 % (collector) and 0.57 % (density) from 0 to 70 C in sleep, and 0.68 % (density) between
-the modes at typical and 70 C. At slow_cold VREF keeps about 10 mV above its 0.90 V floor. The
+the modes at typical and 70 C. At slow_cold VREF keeps about 10 mV above its 0.90 V floor.
+
+The difference between the modes does not come from the off switches. With the ML bank's, the
+Q2 bank's emitter and the Q1 bank's collector switches each made two devices in series, the
+residuals at fast_hot moved by under 0.01 % in either mode. In FAST the banks carry eight
+ninths of each current in Nx = 8 units, whose base current at the same density differs from
+the Nx = 1 units', so the density residual in FAST is that of the banks. The
 first circuit, at a third of today's current, had left ΔVBE at 44.7 mV against 48.9 mV and the
 stack at 88.7 % of ML's density at slow_cold, and VREF at 0.874 V.
 
