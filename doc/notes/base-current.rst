@@ -69,8 +69,9 @@ the modes at typical and 70 C. At slow_cold VREF keeps about 10 mV above its 0.9
 The difference between the modes does not come from the off switches. With the ML bank's, the
 Q2 bank's emitter and the Q1 bank's collector switches each made two devices in series, the
 residuals at fast_hot moved by under 0.01 % in either mode. In FAST the banks carry eight
-ninths of each current in Nx = 8 units, whose base current at the same density differs from
-the Nx = 1 units', so the density residual in FAST is that of the banks. The
+ninths of each current in Nx = 8 units, so the residual in FAST is mostly the banks'. That their
+geometry gives them a different β at the same density is inferred from this, and was not
+measured device by device. The
 first circuit, at a third of today's current, had left ΔVBE at 44.7 mV against 48.9 mV and the
 stack at 88.7 % of ML's density at slow_cold, and VREF at 0.874 V.
 
