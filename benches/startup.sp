@@ -1,6 +1,5 @@
 * restref startup: FAST-mode power-up
 .include ../spice/restref.sp
-* Settled, FAST VREF still wanders up to 0.4 mV at typical and 1.3 mV at slow_cold at these tolerances.
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
 * supply ramp with FAST driven high along it
@@ -18,9 +17,11 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 .param tstop = {60m * scale}
 
 * a 10 us first step, since a longer one stalls the first timepoint at 70 C
-* a maximum step of a thousandth of the run
-* With a four-hundredth, the last timepoint of a settled FAST power-up at slow_cold jumped 0.7 mV.
-.tran 10u {tstop} 0 {tstop / 1000}
+* a maximum step of a thousandth of the run, and never above 10 us
+* A settled FAST VREF wanders with the step, because the output stack passes on every step's error.
+* At slow_cold it moved 1.4 mV over 60 ms with the timestep control's own steps of about 150 us, and
+* 0.14 mV with 10 us.
+.tran 10u {tstop} 0 {min(tstop / 1000, 10u)}
 .control
 save v(vref) v(xdut.xcore.e2) v(xdut.xcore.mlb)
 save v(xdut.xcore.xstack.s0) v(xdut.xcore.xstack.s1) v(xdut.xcore.xstack.s2) v(xdut.xcore.xstack.s3) v(xdut.xcore.xstack.s4) v(xdut.xcore.xstack.s5)

@@ -42,6 +42,10 @@ RAMP = 10e-6
 STEP_SECONDS = {"sleep": 0.05, "fast": 0.03}
 POWER_UP_SECONDS = {"sleep": 0.12, "fast": 0.06}
 QUIET_VOLTS = 0.3e-3
+# largest step of a tight FAST run
+# A settled FAST VREF wanders with the step: at slow_cold 1.4 mV over 60 ms with the timestep control's own
+# steps of about 150 us, 0.28 mV with 30 us and 0.14 mV with 10 us.
+FAST_STEP = 10e-6
 MORE_STEPS = 4
 # Power-ups side by side: four, as many as the four walks of the previous sweep, because the sign-off runs
 # several sweeps at once and counts each as one core; the main job sets SWEEP_JOBS to the core count.
@@ -93,7 +97,10 @@ class Chain:
         # 30 printed points, and a maximum step of a two-hundredth of the run
         # A maximum step of a thirtieth let gear ring, so that VREF read -0.2 V in a FAST power-up.
         seconds *= self.scale
-        lines += [f".tran {seconds / 30:g} {seconds:g} 0 {seconds / 200:g}",
+        most = seconds / 200
+        if self.mode == "fast" and options == OPTIONS:
+            most = min(most, FAST_STEP)
+        lines += [f".tran {seconds / 30:g} {seconds:g} 0 {most:g}",
                   ".control", "run", "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 

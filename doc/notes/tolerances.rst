@@ -302,5 +302,5 @@ Residual
 
 With the chosen options a settled sleep VREF still wanders by 0.2 to 0.3 mV over the last third
 at typical and slow_cold, and a settled FAST VREF at slow_cold by 1.3 mV, so the 0.3 mV band of
-the sweeps can fail a FAST point at slow_cold. The typical FAST tail suggests that a shorter
-maximum step, not a tolerance, removes that wander.
+the sweeps can fail a FAST point at slow_cold. A maximum step of 10 us in the judged FAST runs,
+not a tolerance, removes that wander (the note *Settled FAST VREF wanders with the step*).

@@ -1,0 +1,265 @@
+Settled FAST VREF wanders with the step
+=======================================
+
+In FAST mode at slow_cold (ss MOS, wcs HBT, 1.6 V, 0 C) a settled VREF of about 0.91 V moved
+1 to 6 mV peak to peak over the last third of a run at the project's options, so the startup
+bench gave no figure there (5.9 mV after 0.24 s against its 0.91 mV check) and the FAST points
+of the tc and line sweeps never reached their 0.3 mV band. The wander is set by the
+integration step, not by the mirror loop. With a maximum step of 10 us in every FAST run that
+is judged, it falls to about 0.14 mV.
+
+Where it sits
+-------------
+
+During the wander the core is still and the whole output stack moves as one. In a tail with a
+100 us maximum step (100 to 140 ms) the standard deviation was 0.5 uV on PG, 2 uV on G1 and
+about 1 uV on E2, C1 and X, against 101 uV on S0, 131 uV on S3, 152 uV on S6, 150 uV on S10
+and 130 uV on VREF. S0, the node of Q3, moves with the rest, so the stack's level drifts on
+Q3, and each unit's gate current follows it by about 1 fA.
+
+The mirror loop is not the cause. A pulse of 2 pA for 1 ms out of PG (10 us steps) pulled PG
+210 uV down, overshot once by 60 uV and settled within 20 ms, and VREF moved less than
+0.1 mV. A 2.5 ms ripple that shows on the stack with a fixed 100 us step is absent with 30 us
+and 10 us steps, so it belongs to the discretisation and not to the circuit.
+
+The stack hardly recovers from a disturbance at slow_cold. A pulse of 2 pA for 1 ms into VREF
+(2 fC) raised VREF by 3.7 mV. VREF came back to 2.8 mV within 5 ms and was still 2.65 mV high
+after 34 ms. In a run of 150 ms, S0 was still 127 uV high and stack positions 1 to 10 each
+still dropped 0.2 mV more than before, 145 ms after the pulse. Steps of 1, 2 and 3 us gave
+the same response, and so did ``method=trap``. At typical the same pulse raised VREF by
+2.2 mV, and it was back to 0.41 mV after 10 ms. Every step's small error therefore stays on
+the stack at slow_cold and adds up, and a longer step leaves a larger error.
+
+Note that the device currents do not explain the hold. After the pulse the units' gate
+currents (``@n.xdut.xcore.xstack.xu12.nsg13_lv_pmos[ige]`` and the banks) show the stack
+passing about 0.08 pA more at the top and 0.12 pA more at the bottom than before, and Q3
+takes 0.12 pA more. P3's output, measured with a 0 V source in series with its cascode, did
+not change (+0.5 fA). VREF fell only 4 uV/ms. KCL at VREF is therefore not closed by about
+0.08 pA, and whether the silicon would hold its level like this is not known.
+
+Measurements
+------------
+
+Each tail starts from a settled FAST state at slow_cold with ``.ic`` on every node, as the
+sweeps do, and runs 180 ms with VDD and FAST constant. The options are the project's
+(``gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16``) with the one
+change listed. The wander is VREF peak to peak over the last third (60 ms). Every run is an
+experiment deck with the header of the startup bench, in ngspice 45 on one thread, on
+2026-12-25. CPU time and point counts are from ``rusage all``.
+
+.. list-table:: FAST tails at slow_cold, one change each
+   :header-rows: 1
+
+   * - Change
+     - Median step
+     - Accepted
+     - Rejected
+     - Iterations
+     - CPU
+     - Wander
+   * - none, maximum step 360 us as in the bench
+     - 150 us
+     - 1,138
+     - 705
+     - 4,550
+     - 5.7 s
+     - 1.44 mV
+   * - maximum step 100 us
+     - 100 us
+     - 1,839
+     - 93
+     - 4,290
+     - 6.7 s
+     - 0.62 mV
+   * - maximum step 30 us
+     - 30 us
+     - 6,006
+     - 0
+     - 13,138
+     - 21.5 s
+     - 0.28 mV
+   * - maximum step 20 us
+     - 20 us
+     - 9,005
+     - 0
+     - 19,547
+     - 29.1 s
+     - 0.20 mV
+   * - maximum step 10 us
+     - 10 us
+     - 18,005
+     - 0
+     - 38,821
+     - 71.9 s
+     - 0.14 mV
+   * - ``reltol=3e-5``
+     - 49 us
+     - 3,466
+     - 2,154
+     - 23,787
+     - 44.1 s
+     - 0.85 mV
+   * - ``reltol=1e-5``
+     - 18 us
+     - 9,449
+     - 6,077
+     - 156,218
+     - 313 s
+     - 0.51 mV
+   * - ``trtol=1``
+     - 25 us
+     - 6,832
+     - 4,343
+     - 24,874
+     - 49.4 s
+     - 0.49 mV
+   * - ``maxord=1``
+     - 18 us
+     - 8,714
+     - 5,749
+     - 32,350
+     - 121 s
+     - 0.78 mV
+   * - ``chgtol=1e-18``
+     - 151 us
+     - 1,102
+     - 649
+     - 4,304
+     - 8.0 s
+     - 4.54 mV
+   * - ``abstol=1e-18``
+     - 148 us
+     - 1,145
+     - 681
+     - 4,412
+     - 7.4 s
+     - 1.85 mV
+   * - ``chgtol=1e-16``
+     - 360 us
+     - 522
+     - 19
+     - 2,357
+     - 4.8 s
+     - 1.34 mV, ending 9.8 mV high
+   * - ``method=trap``
+     - 360 us
+     - 511
+     - 2
+     - 1,348
+     - 2.1 s
+     - 1.19 mV
+
+Tighter tolerances shorten the step only through rejected steps, which cost more and leave
+more wander than a maximum step of the same length. While the step sits at a long maximum,
+VREF also drifts: the bench's own run rose 5 mV at 335 ms, and the ``chgtol=1e-18`` tail 3 mV
+at 140 ms, each while its step stayed at 360 us.
+
+At typical and fast_hot the effect is smaller. Tails of the startup bench's length from a
+settled state gave:
+
+.. list-table:: FAST tails at typical and fast_hot
+   :header-rows: 1
+
+   * - Corner, length
+     - Maximum step
+     - Accepted
+     - Iterations
+     - CPU
+     - Wander
+   * - typical, 60 ms
+     - 60 us, as in the bench
+     - 1,008
+     - 2,014
+     - 3.4 s
+     - 0.20 mV
+   * -
+     - 10 us
+     - 6,006
+     - 12,010
+     - 16.1 s
+     - 0.07 mV
+   * - fast_hot, 30 ms
+     - 30 us, as in the bench
+     - 1,008
+     - 2,014
+     - 2.5 s
+     - 0.07 mV
+   * -
+     - 10 us
+     - 3,007
+     - 6,012
+     - 9.7 s
+     - 0.04 mV
+
+None of these runs rejected a step.
+
+Fix
+---
+
+The startup bench now takes a maximum step of a thousandth of the run but never more than
+10 us, and the sweeps cap the step of every tight FAST run at 10 us. Coarse power-ups and sleep
+runs keep their steps, because a settled sleep run already steps at about 2.5 us. The startup
+bench (``signoff sim signoff/restref.toml startup --corner CORNER --samples 0``, 2026-12-25)
+gave:
+
+.. list-table:: Startup bench before and after
+   :header-rows: 1
+
+   * - Corner
+     - Wall time
+     - fast_ms
+     - peak_pct
+     - release_ms
+     - oxide_max_v
+     - Wander
+   * - slow_cold, before
+     - 20 s
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - 5.89 mV
+   * - slow_cold, 10 us
+     - 134 s
+     - 116.4 ms
+     - 0.0077 %
+     - 9.29 ms
+     - 0.053 V
+     - 0.13 mV
+   * - typical, before
+     - 8 s
+     - 12.40 ms
+     - 0.0047 %
+     - 0.81 ms
+     - 0.057 V
+     - 0.23 mV
+   * - typical, 10 us
+     - 26 s
+     - 12.57 ms
+     - 0.0037 %
+     - 0.81 ms
+     - 0.057 V
+     - 0.08 mV
+   * - fast_hot, before
+     - 10 s
+     - 2.42 ms
+     - 0.0046 %
+     - 0.017 ms
+     - 0.129 V
+     - 0.07 mV
+   * - fast_hot, 10 us
+     - 18 s
+     - 2.42 ms
+     - 0.0016 %
+     - 0.017 ms
+     - 0.129 V
+     - 0.05 mV
+
+The settled FAST VREF itself moves with the step. At typical the bench ended at 0.978362 V
+before and 0.978771 V after, which moves the 1 % point of fast_ms by 0.17 ms. At slow_cold the
+tails above ended between 0.909355 V and 0.910709 V, and the bench at 0.908285 V. A FAST VREF
+at slow_cold is therefore known to about 1 mV, whatever its wander over the last third.
+
+The approach of VREF at slow_cold is not a clean exponential. With 10 us steps it rises in
+steps, with a pause at 2 mV below its final value from about 145 to 160 ms, which is the same
+hold as after the pulse above.
