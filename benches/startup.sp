@@ -1,5 +1,6 @@
 * restref startup: FAST-mode power-up
 .include ../spice/restref.sp
+* Settled, FAST VREF still wanders 0.08 mV at typical and 0.13 mV at slow_cold over the last third.
 .option gmin=1e-18 abstol=1e-17 chgtol=1e-17 reltol=1e-4 method=gear rshunt=1e16
 
 * supply ramp with FAST driven high along it

@@ -266,8 +266,10 @@ core and are answered with its redraw. The others and their state in this versio
        (``doc/notes/tolerances.rst``). The step collapses on the charge tolerance's floor.
        Every cheaper option wanders by 0.8 mV or more, so the decks keep their options, and
        each sweep point powers up at chgtol = 1e-16 and is judged only on a tight run from
-       that state. Each deck states its residual wander.
-     - the note; the README's timings
+       that state. Each deck states its residual wander. A settled FAST VREF at slow_cold
+       wanders with the step, so the startup bench and the sweeps' tight FAST runs step at
+       10 us at most (``doc/notes/fast-wander.rst``).
+     - the note; the README's timings; startup bench at slow_cold
    * - G4
      - The base current cut ΔVBE and the stack's density, most at slow_cold.
      - high

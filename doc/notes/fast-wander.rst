@@ -30,12 +30,17 @@ the same response, and so did ``method=trap``. At typical the same pulse raised 
 2.2 mV, and it was back to 0.41 mV after 10 ms. Every step's small error therefore stays on
 the stack at slow_cold and adds up, and a longer step leaves a larger error.
 
-Note that the device currents do not explain the hold. After the pulse the units' gate
-currents (``@n.xdut.xcore.xstack.xu12.nsg13_lv_pmos[ige]`` and the banks) show the stack
-passing about 0.08 pA more at the top and 0.12 pA more at the bottom than before, and Q3
-takes 0.12 pA more. P3's output, measured with a 0 V source in series with its cascode, did
-not change (+0.5 fA). VREF fell only 4 uV/ms. KCL at VREF is therefore not closed by about
-0.08 pA, and whether the silicon would hold its level like this is not known.
+Note that the hold breaks KCL inside the stack. With 1 MOhm sense resistors in series with P3's
+cascode, the top unit's gate, the top bank's switch, the bottom unit, the bottom bank and Q3
+(3 us steps), the stack took in 22.732 pA at the top and gave out 22.728 pA at the bottom
+before the pulse, and 22.699 pA and 22.868 pA 34 ms after it. P3 stayed at 22.751 pA, and
+VREF fell only 0.4 mV between 3 and 34 ms after the pulse, far too little to supply the
+difference. The whole difference is in the bank path (20.158 pA in at the top, 20.330 pA out
+at the bottom), while the units' own path carries 2.541 pA and 2.538 pA. The ``[ige]`` of the
+top bank also reads 0.12 pA more than its switch passes. A bank of eight units fed alone by a
+current source at slow_cold relaxes exactly as a single unit does (11 ms). The hold is
+therefore most likely an artefact of the device models or of their evaluation in the full
+stack, not a property of the circuit, and it is not resolved.
 
 Measurements
 ------------
