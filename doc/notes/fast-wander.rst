@@ -260,11 +260,41 @@ gave:
      - 0.129 V
      - 0.05 mV
 
+Single FAST points of the tc sweep, run through the sweep's own chain (coarse power-up, then
+tight runs judged against the 0.3 mV band) with the corner headers of the startup bench, gave:
+
+.. list-table:: FAST sweep points before and after
+   :header-rows: 1
+
+   * - Point
+     - Before
+     - With the 10 us step
+   * - slow_cold, 10 C, 1.6 V
+     - not settled, 1.739 mV after five tight runs, 49 s
+     - 0.907135 V, 0.049 mV in the first tight run, 86 s
+   * - slow_cold, 70 C, 1.6 V
+     - not run
+     - 0.888380 V, 0.040 mV in the first tight run, 87 s
+   * - slow_cold, 0 C, 3.3 V (line)
+     - not run
+     - 0.911610 V, 0.063 mV in the first tight run, 87 s
+   * - typical, 70 C, 1.8 V
+     - 0.977551 V, 0.237 mV, 14 s
+     - 0.978150 V, 0.039 mV, 20 s
+   * - fast_hot, 70 C, 3.3 V
+     - 1.040585 V, 0.058 mV, 12 s
+     - 1.040544 V, 0.022 mV, 15 s
+
+The times are wall times of the whole point. A sleep point takes 2 to 20 minutes, so the sweeps
+cost about the same as before.
+
 The settled FAST VREF itself moves with the step. At typical the bench ended at 0.978362 V
 before and 0.978771 V after, which moves the 1 % point of fast_ms by 0.17 ms. At slow_cold the
-tails above ended between 0.909355 V and 0.910709 V, and the bench at 0.908285 V. A FAST VREF
-at slow_cold is therefore known to about 1 mV, whatever its wander over the last third.
+tails above ended between 0.909355 V and 0.910709 V, and the bench at 0.908285 V. The typical point
+at 70 C above moved 0.6 mV. A FAST VREF at slow_cold is therefore known to about 1 mV,
+whatever its wander over the last third, and the FAST TC at typical may move when the tc sweep
+is rerun.
 
 The approach of VREF at slow_cold is not a clean exponential. With 10 us steps it rises in
-steps, with a pause at 2 mV below its final value from about 145 to 160 ms, which is the same
-hold as after the pulse above.
+steps, with a pause at 2 mV below its final value from about 145 to 160 ms, which looks like the
+hold after the pulse above.
