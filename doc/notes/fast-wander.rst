@@ -34,7 +34,7 @@ Note that the hold breaks KCL inside the stack. With 1 MOhm sense resistors in s
 cascode, the top unit's gate, the top bank's switch, the bottom unit, the bottom bank and Q3
 (3 us steps), the stack took in 22.732 pA at the top and gave out 22.728 pA at the bottom
 before the pulse, and 22.699 pA and 22.868 pA 34 ms after it. P3 stayed at 22.751 pA, and
-VREF fell only 0.4 mV between 3 and 34 ms after the pulse, far too little to supply the
+VREF fell only 0.4 mV between 3 and 34 ms after the pulse began, far too little to supply the
 difference. The whole difference is in the bank path (20.158 pA in at the top, 20.330 pA out
 at the bottom), while the units' own path carries 2.541 pA and 2.538 pA. The ``[ige]`` of the
 top bank also reads 0.12 pA more than its switch passes. A bank of eight units fed alone by a
@@ -203,7 +203,10 @@ Fix
 
 The startup bench now takes a maximum step of a thousandth of the run but never more than
 10 us, and the sweeps cap the step of every tight FAST run at 10 us. Coarse power-ups and sleep
-runs keep their steps, because a settled sleep run already steps at about 2.5 us. The startup
+runs keep their steps, because a settled sleep run already steps at about 2.5 us. The mode
+bench keeps its steps too, because its slow_cold run does not finish within its 25 minutes
+anyway. If you add a FAST run whose settled VREF is judged, give it the same 10 us maximum
+step. The startup
 bench (``signoff sim signoff/restref.toml startup --corner CORNER --samples 0``, 2026-12-25)
 gave:
 
