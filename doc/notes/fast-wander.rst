@@ -30,17 +30,21 @@ the same response, and so did ``method=trap``. At typical the same pulse raised 
 2.2 mV, and it was back to 0.41 mV after 10 ms. Every step's small error therefore stays on
 the stack at slow_cold and adds up, and a longer step leaves a larger error.
 
-Note that the hold breaks KCL inside the stack. With 1 MOhm sense resistors in series with P3's
-cascode, the top unit's gate, the top bank's switch, the bottom unit, the bottom bank and Q3
-(3 us steps), the stack took in 22.732 pA at the top and gave out 22.728 pA at the bottom
-before the pulse, and 22.699 pA and 22.868 pA 34 ms after it. P3 stayed at 22.751 pA, and
-VREF fell only 0.4 mV between 3 and 34 ms after the pulse began, far too little to supply the
-difference. The whole difference is in the bank path (20.158 pA in at the top, 20.330 pA out
-at the bottom), while the units' own path carries 2.541 pA and 2.538 pA. The ``[ige]`` of the
-top bank also reads 0.12 pA more than its switch passes. A bank of eight units fed alone by a
-current source at slow_cold relaxes exactly as a single unit does (11 ms). The hold is
-therefore most likely an artefact of the device models or of their evaluation in the full
-stack, not a property of the circuit, and it is not resolved.
+Note that the hold breaks KCL in the simulated stack. 1 MOhm sense resistors were placed on
+the channel side of every unit and bank, on P3's cascode, on Q3 and on every other device
+terminal at VREF (balance dummies, MOS capacitor, load, the gates of the kill and of P3's
+cascode, the top switch's gate and well), and the currents were averaged over 10 ms windows
+(3 us steps). Before the pulse every node closes within 0.015 pA: P3 gives 22.752 pA, the top
+position carries 22.724 pA and Q3 22.714 pA. From 25 to 35 ms after the pulse P3 still gives
+22.752 pA, but the top position carries 22.823 pA, positions 11 and 10 carry 22.846 and
+22.862 pA, and positions 9 to 1 and Q3 22.885 pA, while VREF moves less than 10 uV in each
+window. About 0.07 pA thus appears at VREF and 0.06 pA more at S11, S10 and S9, from no
+measured terminal. The hold was the same with ``reltol=1e-5`` (2.81 mV 24 ms after the pulse),
+so the Newton tolerance does not cause it, and a bank of eight units fed alone by a current
+source relaxes exactly as a single unit does (11 ms at slow_cold). The hold is therefore most
+likely an artefact of how the device models are evaluated in the full stack, for example a unit
+whose gate-side and channel-side currents differ, not a property of the circuit. It is not
+resolved.
 
 Measurements
 ------------
