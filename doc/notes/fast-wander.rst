@@ -293,14 +293,22 @@ tight runs judged against the 0.3 mV band) with the corner headers of the startu
      - 1.040544 V, 0.022 mV, 15 s
 
 The times are wall times of the whole point. A sleep point takes 2 to 20 minutes, so the sweeps
-cost about the same as before.
+cost about the same as before. The tc sweep at typical with the 10 us step (``SWEEP_JOBS=2
+signoff sim signoff/restref.toml tc --corner typical --samples 0``, 2026-12-25) took 8 minutes
+9 seconds for its 16 points, two at a time, and gave ``tc.sleep_ppm`` = 47.07 ppm/C and
+``tc.fast_ppm`` = 34.55 ppm/C, against 47.1 and 30.6 ppm/C in the whole run at b0022f2. Every
+FAST point settled in its first tight run except 10 C, which needed a second (0.449 mV, then
+0.157 mV). The line sweep at typical, run the same way, took 5 minutes 51 seconds for its 12
+points and gave ``line.sleep_pct_per_v`` = 0.150 %/V and ``line.fast_pct_per_v`` = 0.167 %/V,
+against 0.15 and 0.12 %/V in the whole run at b0022f2.
 
 The settled FAST VREF itself moves with the step. At typical the bench ended at 0.978362 V
 before and 0.978771 V after, which moves the 1 % point of fast_ms by 0.17 ms. At slow_cold the
 tails above ended between 0.909355 V and 0.910709 V, and the bench at 0.908285 V. The typical point
-at 70 C above moved 0.6 mV. A FAST VREF at slow_cold is therefore known to about 1 mV,
-whatever its wander over the last third, and the FAST TC at typical may move when the tc sweep
-is rerun.
+at 70 C above moved 0.6 mV. A FAST VREF at slow_cold is therefore known to about 1 mV and one
+at typical to a few tenths of a millivolt, whatever its wander over the last third, which is
+why the FAST TC and line figures at typical moved with the new step although both sweeps'
+sleep figures stayed.
 
 The approach of VREF at slow_cold is not a clean exponential. With 10 us steps it rises in
 steps, with a pause at 2 mV below its final value from about 145 to 160 ms, which looks like the
