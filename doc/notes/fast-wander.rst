@@ -210,9 +210,8 @@ The startup bench now takes a maximum step of a thousandth of the run but never 
 runs keep their steps, because a settled sleep run already steps at about 2.5 us. The mode
 bench keeps its steps too, because its slow_cold run does not finish within its 25 minutes
 anyway. If you add a FAST run whose settled VREF is judged, give it the same 10 us maximum
-step. The startup
-bench (``signoff sim signoff/restref.toml startup --corner CORNER --samples 0``, 2026-12-25)
-gave:
+step. The startup bench (``signoff sim signoff/restref.toml startup --corner CORNER --samples
+0``, 2026-12-25) gave:
 
 .. list-table:: Startup bench before and after
    :header-rows: 1
