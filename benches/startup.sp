@@ -11,10 +11,8 @@ rfast fin fast 10k
 xdut vdd 0 fast vref restref
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
-* run length from the oxide corner, which scales every branch current and so every time constant
-* The kit's overlap oxide factor is 1.04 at ss and 0.96 at ff; ss runs six times and ff half as long as tt.
-.param oxide = {sg13g2_lv_pmos_toxovo}
-.param scale = {oxide > 1 ? pwr(6, (oxide - 1) / 0.04) : pwr(0.5, (1 - oxide) / 0.04)}
+* run length from the oxide corner
+.include "$ROOT/benches/run_length.inc"
 .param tstop = {60m * scale}
 
 * a 10 us first step, since a longer one stalls the first timepoint at 70 C
