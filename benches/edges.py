@@ -33,7 +33,7 @@ RECOVER_SECONDS = 0.1
 SLEEP_SECONDS = 0.2
 FAST_SECONDS = 0.06
 
-# FAST runs with a maximum step of a twenty-thousandth of the run
+# FAST runs with a maximum step of a twenty-thousandth of the run, and of FAST_STEP at most in the tight ones
 # At slow_cold a settled FAST VREF moved 0.47 mV over the last third of a 180 ms run with a two-thousandth, 0.14 mV
 # with an eight-thousandth and 0.04 mV with this, and its level differed by up to 0.4 mV between the three.
 FAST_STEPS = 20000

@@ -266,15 +266,23 @@ core and are answered with its redraw. The others and their state in this versio
        (``doc/notes/tolerances.rst``). The step collapses on the charge tolerance's floor.
        Every cheaper option wanders by 0.8 mV or more, so the decks keep their options, and
        each sweep point powers up at chgtol = 1e-16 and is judged only on a tight run from
-       that state. Each deck states its residual wander.
-     - the note; the README's timings
+       that state. Each deck states its residual wander. A settled FAST VREF at slow_cold
+       wanders with the step, so the startup bench and the sweeps' tight FAST runs step at
+       10 us at most (``doc/notes/fast-wander.rst``).
+     - the note; the README's timings; startup bench at slow_cold
    * - G4
      - The base current cut ΔVBE and the stack's density, most at slow_cold.
      - high
      - Not compensated in this version. Three times the branch current cut both errors, and
        VREF at slow_cold meets its floor. A compensation with a base follower and a
-       base-current replica was built and measured, and left out because the FAST VREF then
-       rings (``doc/notes/base-current.rst``). The residuals are printed and limited.
+       base-current replica was built twice and left out (``doc/notes/base-current.rst``). The
+       first build starved its follower at power-up. The second, with a bias under the
+       follower and a pre-charge of G1, met both budgets at typical and at slow_cold in FAST,
+       but at 70 C Q2's collector-base leakage reached the stack through P3 and the sleep TC
+       at typical rose to about 320 ppm/C. A third, a follower from G1 at VCB near zero,
+       holds the first error within 0.11 % at every point measured, but still lets enough
+       leakage through at 70 C to move the stack's density by 1.4 %, and has no replica yet.
+       The residuals are printed and limited.
      - ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast`` rows of
        the mode bench (listed)
    * - G5

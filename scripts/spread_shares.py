@@ -29,9 +29,9 @@ CELL_FILES = ["restref_core.sp", "restref_stack.sp", "restref_arrays.sp", "restr
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 NPN = ("npn13G2",)
 
-# sign-off samples row of the whole run of 2026-12-24: mean and sigma/mean
-SAMPLES_MEAN_V = 0.9732
-SAMPLES_SIGMA_PCT = 0.94
+# sign-off samples row of the clean-clone CI run of 2026-12-25 at commit e6d8274: mean and sigma/mean
+SAMPLES_MEAN_V = 0.9792
+SAMPLES_SIGMA_PCT = 0.79
 
 # device groups: name, subcircuit, instance pattern
 GROUPS = [
@@ -202,6 +202,10 @@ def bench_body():
     """benches/vref.sp without its include, options and control block."""
     text = (ROOT / "benches" / "vref.sp").read_text()
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\s*$", "", text)
+
+    # inline the run length, which the deck includes from the project
+    run_length = (ROOT / "benches" / "run_length.inc").read_text().split("\n", 1)[1]
+    text = re.sub(r'(?im)^\.include\s+"?\$ROOT/benches/run_length\.inc"?\s*$', lambda _: run_length, text)
     kept = [line for line in text.splitlines()[1:]
             if not re.match(r"(?i)\s*\.(include|option|end)\b", line)]
     return "\n".join(kept)

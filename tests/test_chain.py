@@ -59,7 +59,13 @@ def test_fast_edge_into_the_chain_mode(chain, mode, levels):
 def test_currents_saved_with_the_nodes(chain):
     deck = chain("fast", steps=2000, currents=["@q1[ic]", "@m1[ids]"]).deck("mode_fast_0", 27.0, 1.8, 1.8, 0.03, None)
     assert line(deck, "save") == "save all @q1[ic] @m1[ids]"
-    assert line(deck, ".tran") == ".tran 0.006 0.18 0 9e-05"
+    assert line(deck, ".tran") == ".tran 0.006 0.18 0 1e-05"
+
+
+def test_fast_step_cap_only_in_tight_runs(chain):
+    fast = chain("fast", steps=2000)
+    assert line(fast.deck("mode_fast_coarse", 27.0, 0.0, 1.8, 0.06, None, sweep.COARSE), ".tran").endswith(" 0.00018")
+    assert line(fast.deck("mode_fast_0", 27.0, 1.8, 1.8, 0.03, None), ".tran").endswith(" 1e-05")
 
 
 def test_dip_of_the_supply(chain):
