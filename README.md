@@ -39,7 +39,7 @@ Figures come from the schematic, simulated with the kit's junction areas and the
 | VREF after a FAST-to-sleep edge | rises 378 mV, back within 1 % in 46.1 ms | 380 mV and 8.0 ms fast_hot, 279 mV and 240 ms slow_cold | 50 mV and 50 ms (project rows), not met |
 | VREF after a 100 us dip to 0.5 V | −0.013 mV | −0.008 mV fast_hot, +0.027 mV slow_cold | ±1 mV (project row) |
 
-The last six rows come from the mode and brownout benches alone (`signoff sim signoff/restref.toml mode` and `brownout`, `--samples 0`, at each corner, with the project's options, on 2026-12-25). slow_cold gives no figure for the tc and line sweeps and the FAST power-up: a settled FAST VREF there wanders about 1 mV or more at the project's tolerances, above the sweeps' 0.3 mV band and the 0.1 % check of the startup bench.
+The last six rows come from the mode and brownout benches alone (`signoff sim signoff/restref.toml mode` and `brownout`, `--samples 0`, at each corner, with the project's options, on 2026-12-25). slow_cold gives no figure for the tc and line sweeps, which have not been run whole there since their tight FAST runs step at 10 us at most.
 
 The mode and brownout benches (`benches/edges.py`) run each edge from a settled state. The mode bench powers up in FAST at a coarse charge tolerance and settles in tight runs, crosses the FAST-to-sleep edge in a tight run that keeps every timepoint, follows the recovery coarse and settles sleep in tight runs. It holds sleep until 200 ms (typical) after the edge, because the off banks' floating nodes still discharge and a shorter sleep makes the dip after the next edge smaller, and then crosses the sleep-to-FAST edge and settles FAST in tight runs. The brownout bench settles sleep the same way, crosses the dip in a tight run and settles again after a coarse recovery. Only the tight runs are judged, each until VREF moves less than 0.3 mV over a run's last third and passes the 0.1 % check since the edge. Settled VREF values still differ by up to about 0.6 mV between runs of other histories or maximum steps, so the mode shift carries about 0.1 % and the restart about 0.3 mV of numerical spread. The supply source of the dip run carries a 1 GOhm load, without which the run stopped with a timestep too small at slow_cold (note "Timestep too small in the supply dip").
 
