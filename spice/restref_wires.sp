@@ -27,7 +27,7 @@ cw_s6 xdut.xcore.xstack.s6 0 10f
 cw_s7 xdut.xcore.xstack.s7 0 10f
 cw_s8 xdut.xcore.xstack.s8 0 10f
 cw_s9 xdut.xcore.xstack.s9 0 10f
-cw_s10 xdut.xcore.xstack.s10 0 10f
+cw_s10 xdut.xcore.s10 0 10f
 cw_s11 xdut.xcore.xstack.s11 0 10f
 cw_b1 xdut.xcore.xstack.b1 0 10f
 cw_b2 xdut.xcore.xstack.b2 0 10f
