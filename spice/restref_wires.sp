@@ -3,7 +3,7 @@
 * Nodes are named through the testbench instance xdut, and VREF by its testbench net.
 
 cw_pg xdut.pg 0 50f
-cw_g1 xdut.xcore.g1 0 20f
+cw_g1 xdut.g1 0 20f
 cw_c1 xdut.xcore.c1 0 40f
 cw_x xdut.xcore.x 0 40f
 cw_e2 xdut.xcore.e2 0 40f
