@@ -55,7 +55,7 @@ MORE_STEPS = 4
 # several sweeps at once and counts each as one core; the main job sets SWEEP_JOBS to the core count.
 JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
 
-# run lengths scale with the PMOS overlap oxide of the corner, as the decks' own scale does
+# run lengths scale with the PMOS overlap oxide of the corner, as benches/run_length.inc does for the decks
 # sf and fs move that oxide half as far as ff and ss do.
 PROCESS_SCALE = {"tt": 1.0, "ss": 6.0, "ff": 0.5, "sf": 0.5 ** 0.5, "fs": 6.0 ** 0.5}
 
