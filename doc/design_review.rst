@@ -264,9 +264,11 @@ core and are answered with its redraw. The others and their state in this versio
      - high
      - Measured table of options against a tight reference from the same saved state
        (``doc/notes/tolerances.rst``). The step collapses on the charge tolerance's floor.
-       Every cheaper option wanders by 0.8 mV or more, so the decks keep their options, and
-       each sweep point powers up at chgtol = 1e-16 and is judged only on a tight run from
-       that state. Each deck states its residual wander. A settled FAST VREF at slow_cold
+       Every cheaper option wanders by 0.8 mV or more, so only tight runs are judged. Each
+       sweep point, and the mode and brownout benches, power up at chgtol = 1e-16 and are
+       judged on tight runs from that state; the vref and power decks switch to the tight
+       options at 60 % of their run, which halves their time. Each deck states its residual
+       wander. A settled FAST VREF at slow_cold
        wanders with the step, so the startup bench and the sweeps' tight FAST runs step at
        10 us at most (``doc/notes/fast-wander.rst``).
      - the note; the README's timings; startup bench at slow_cold
