@@ -33,7 +33,7 @@ FAST figures.
 
 The tc sweep at slow_cold ran whole for the first time once the judged FAST runs stepped at
 10 us at most (``SWEEP_JOBS=4 signoff sim signoff/restref.toml tc --corner slow_cold
---samples 0`` on 2026-12-25 at commit 2b0ec53, 31 minutes). It gave 253.2 ppm/C in sleep and
+--samples 0`` on 2026-12-25 at commit ce497cb, 31 minutes). It gave 253.2 ppm/C in sleep and
 350.4 ppm/C in FAST. The FAST VREF falls almost linearly from 0.9104 V at 0 C to 0.8884 V at
 70 C, about −310 uV/C, against the −96 ppm/C (about −87 uV/C) that the oxide and HBT corners
 alone should give through VBE3. The sleep VREF falls from 0.9122 V at 0 C to 0.8974 V at 60 C and
