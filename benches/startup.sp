@@ -13,7 +13,9 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
 * run length from the oxide corner
 .include "$ROOT/benches/run_length.inc"
-.param tstop = {60m * scale}
+* At slow_cold VREF still rose 2.5 mV between 200 and 280 ms once G1 and S10 carried their wire loads, so the run
+* is half as long again as the 60 ms that had sufficed before.
+.param tstop = {90m * scale}
 
 * a 10 us first step, since a longer one stalls the first timepoint at 70 C
 * a maximum step of a thousandth of the run, and never above 10 us

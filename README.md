@@ -16,32 +16,33 @@ VSS ──┴────────────┴─────────�
 
 ## Results at the typical corner
 
-Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Every figure comes from the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone with an empty HOME) of 2026-12-25 at commit b0022f2, which ended `SIGNOFF OPEN` with every open item in `signoff/pending`.
+Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. The figures come from the whole sign-off run (`bash .ci/run` in a clean clone with an empty HOME) of 2026-12-25 at commit ffc5efd, which was stopped after 50 minutes with only the brownout bench at slow_cold unfinished, and whose startup bench at slow_cold was too short (see below). The startup figures come from `signoff sim signoff/restref.toml startup --samples 0` at each corner on the same day, with the longer run of the present deck, and the brownout figure at slow_cold from `signoff sim signoff/restref.toml brownout --corner slow_cold --samples 0` on the circuit before the wire loads of G1 and S10 were corrected.
 
 | Figure | Typical | Other corners | Limit |
 |---|---|---|---|
-| Vref after sleep power-up | 0.9795 V | 1.0457 V fast_hot, 0.9119 V slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V |
+| Vref after sleep power-up | 0.9796 V | 1.0457 V fast_hot, 0.9123 V slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V |
 | Vref spread, 30 samples | σ/μ = 0.79 % | | 1 % |
-| Sleep settling to 1 % | 47.9 ms | 8.5 ms fast_hot, 264 ms slow_cold | printed |
-| Start-up lets go of PG | 0.90 ms | 0.045 ms fast_hot, 8.4 ms slow_cold | printed |
-| Vref peak above its settled value | 0.000 % | 0.011 % fast_hot, 0.008 % slow_cold | 1 % (project row) |
+| Sleep settling to 1 % | 49.1 ms | 8.7 ms fast_hot, 284 ms slow_cold | printed |
+| Start-up lets go of PG | 0.90 ms | 0.044 ms fast_hot, 8.4 ms slow_cold | printed |
+| Vref peak above its settled value | 0.006 % | 0.012 % fast_hot, 0.052 % slow_cold | 1 % (project row) |
 | Sleep supply power at 1.8 V | 0.707 nW | | 3 nW (1 nW stretch) |
-| Sleep TC, 0 to 70 C | 47.1 ppm/C | 232.9 ppm/C fast_hot | 80 ppm/C, met at typical |
-| FAST TC, 0 to 70 C | 30.6 ppm/C | 175.7 ppm/C fast_hot | printed |
-| Line sensitivity, sleep and FAST | 0.15 and 0.12 %/V | 0.43 and 0.43 %/V fast_hot | 0.5 %/V |
-| DC PSRR, sleep | −55.9 dB | −37.6 dB fast_hot, −39.3 dB slow_cold | printed |
-| FAST power-up to 1 % | 12.4 ms | 2.42 ms fast_hot | 2 ms, out of reach |
-| Largest voltage across a thin oxide | 0.057 V | 0.129 V fast_hot | 1.1 V |
-| Mode shift | 0.19 % | 0.49 % fast_hot, 0.55 % slow_cold | 0.5 %, not met at slow_cold |
-| Q1 against Q2 collector current, sleep and FAST | −4.95 and −4.98 % | −1.85 and −1.95 % fast_hot, −11.0 and −11.3 % slow_cold | ±0.5 % (project rows), not met |
-| Stack unit against ML unit current, sleep and FAST | −3.06 and −3.34 % | −0.57 and −1.20 % fast_hot, −7.2 and −8.0 % slow_cold | ±0.5 % (project rows), not met |
-| VREF after a sleep-to-FAST edge | falls 575 mV, back within 1 % in 18.0 ms | 455 mV and 2.01 ms fast_hot, 525 mV and 123 ms slow_cold | 50 mV and 2 ms (project rows), not met |
-| VREF after a FAST-to-sleep edge | rises 378 mV, back within 1 % in 46.1 ms | 380 mV and 8.0 ms fast_hot, 279 mV and 240 ms slow_cold | 50 mV and 50 ms (project rows), not met |
-| VREF after a 100 us dip to 0.5 V | −0.013 mV | −0.008 mV fast_hot, +0.027 mV slow_cold | ±1 mV (project row) |
+| Sleep TC, 0 to 70 C | 47.1 ppm/C | 233.4 ppm/C fast_hot, 255.9 ppm/C slow_cold | 80 ppm/C, met at typical |
+| FAST TC, 0 to 70 C | 33.6 ppm/C | 171.8 ppm/C fast_hot, 341.1 ppm/C slow_cold | printed |
+| Line sensitivity, sleep and FAST | 0.16 and 0.17 %/V | 0.42 and 0.43 %/V fast_hot, 0.11 and 0.11 %/V slow_cold | 0.5 %/V |
+| DC PSRR, sleep | −57.8 dB | −38.2 dB fast_hot, −38.5 dB slow_cold | printed |
+| FAST power-up to 1 % | 12.7 ms | 2.47 ms fast_hot, 117 ms slow_cold | 2 ms, out of reach |
+| FAST power-up peak | 0.004 % | 0.001 % fast_hot, 0.005 % slow_cold | 1 % (project row) |
+| Largest voltage across a thin oxide | 0.057 V | 0.131 V fast_hot, 0.053 V slow_cold | 1.1 V |
+| Mode shift | 0.20 % | 0.49 % fast_hot, 0.48 % slow_cold | 0.5 % |
+| Q1 against Q2 collector current, sleep and FAST | −4.96 and −4.98 % | −1.85 and −1.95 % fast_hot, −10.99 and −11.23 % slow_cold | ±0.5 % (project rows), not met |
+| Stack unit against ML unit current, sleep and FAST | −3.05 and −3.33 % | −0.58 and −1.20 % fast_hot, −7.03 and −7.69 % slow_cold | ±0.5 % (project rows), not met |
+| VREF after a sleep-to-FAST edge | falls 572 mV, back within 1 % in 18.1 ms | 452 mV and 2.03 ms fast_hot, 524 mV and 125 ms slow_cold | 50 mV and 2 ms (project rows), not met |
+| VREF after a FAST-to-sleep edge | rises 372 mV, back within 1 % in 45.9 ms | 372 mV and 8.1 ms fast_hot, 276 mV and 230 ms slow_cold | 50 mV and 50 ms (project rows), not met |
+| VREF after a 100 us dip to 0.5 V | −0.014 mV | −0.014 mV fast_hot, +0.027 mV slow_cold | ±1 mV (project row) |
 
-The last six rows come from the mode and brownout benches alone (`signoff sim signoff/restref.toml mode` and `brownout`, `--samples 0`, at each corner, with the project's options, on 2026-12-25). slow_cold gives no figure for the tc and line sweeps, which have not been run whole there since their tight FAST runs step at 10 us at most.
+Every transient row now gives a figure at slow_cold. The tc and line sweeps there run whole since their judged FAST runs step at 10 us at most (note "Settled FAST VREF wanders with the step"). In the sign-off run at ffc5efd the startup bench at slow_cold ran 360 ms, and VREF still rose 2.5 mV between 200 and 280 ms once G1 and S10 carried their wire loads, so its settled check failed; the deck now runs half as long again.
 
-The mode and brownout benches (`benches/edges.py`) run each edge from a settled state. The mode bench powers up in FAST at a coarse charge tolerance and settles in tight runs, crosses the FAST-to-sleep edge in a tight run that keeps every timepoint, follows the recovery coarse and settles sleep in tight runs. It holds sleep until 200 ms (typical) after the edge, because the off banks' floating nodes still discharge and a shorter sleep makes the dip after the next edge smaller, and then crosses the sleep-to-FAST edge and settles FAST in tight runs. The brownout bench settles sleep the same way, crosses the dip in a tight run and settles again after a coarse recovery. Only the tight runs are judged, each until VREF moves less than 0.3 mV over a run's last third and passes the 0.1 % check since the edge. Settled VREF values still differ by up to about 0.6 mV between runs of other histories or maximum steps, so the mode shift carries about 0.1 % and the restart about 0.3 mV of numerical spread. The supply source of the dip run carries a 1 GOhm load, without which the run stopped with a timestep too small at slow_cold (note "Timestep too small in the supply dip").
+The mode and brownout benches (`benches/edges.py`) run each edge from a settled state. The mode bench powers up in FAST at a coarse charge tolerance and settles in tight runs, crosses the FAST-to-sleep edge in a tight run that keeps every timepoint, follows the recovery coarse and settles sleep in tight runs. It holds sleep until 200 ms (typical) after the edge, because the off banks' floating nodes still discharge and a shorter sleep makes the dip after the next edge smaller, and then crosses the sleep-to-FAST edge and settles FAST in tight runs. The brownout bench settles sleep the same way, crosses the dip in a tight run and settles again after a coarse recovery. Only the tight runs are judged, each until VREF moves less than 0.3 mV over a run's last third and passes the 0.1 % check since the edge. Settled VREF values still differ by up to about 0.6 mV between runs of other histories or maximum steps, so the mode shift carries about 0.1 % and the restart about 0.3 mV of numerical spread. The supply source of the dip run carries a 1 GOhm load, without which the run stopped with a timestep too small at slow_cold (note "Timestep too small in the supply dip"). The vref and power decks power up at a coarse charge tolerance and switch to the project's options for the last 40 % of their run, which the post judges (`doc/notes/tolerances.rst`).
 
 The start-up pulls PG at about ten times the core's current and lets go at about half the mirror's final current, so VREF rises from below in both modes (`doc/notes/start-up-slew.rst`, `doc/notes/start-up-overshoot.rst`). The drawn core of `layout/` predates the present circuit and no longer matches it. What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
 
@@ -67,7 +68,9 @@ Two commands do all the set-up and work on a fresh machine:
 
 Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib, klayout). CI runs `bash .ci/run`, which checks for the tools and calls `make check`.
 
-`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit b0022f2, `make typical` took 2 minutes 55 seconds on 8 cores, with two other ngspice runs beside it, and exited 0. The whole `bash .ci/run` in a second clean clone with an empty HOME at the same commit took 43 minutes 49 seconds on 8 cores, with one other ngspice run beside it for its first 21 minutes, and ended `SIGNOFF OPEN` with the planted fault caught. The slow_cold mode and brownout runs, each cut at 25 minutes then, and the slow_cold vref power-up of about 20 minutes set that time, so CI is still above the 30 minutes it aims at. The mode and brownout benches of `benches/edges.py` now finish at every corner. With `signoff sim` on 2026-12-25, beside one other ngspice run, the mode bench took 5.5 minutes at typical, 5.1 at fast_hot and 18.5 at slow_cold, and the brownout bench 3.0, 1.9 and 37 minutes. At slow_cold each tight sleep run of 300 ms costs about 10 minutes, and the brownout bench needs two or three of them, so its limit is 60 minutes. CI was not run again with these benches.
+`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit ffc5efd, `make typical` took 2 minutes 24 seconds on an otherwise idle 8-core machine and exited 0.
+
+CI is long, because every transient row now runs whole at slow_cold, where every branch current is a sixth of typical. Each tight sleep run of 300 ms there costs about 10 minutes of one core, and the tc, line, psrr, mode and brownout benches need about twenty of them. Alone, with four power-ups at a time, the tc sweep at slow_cold took 31 minutes and the line sweep 28, and the brownout bench 37 minutes and the mode bench 18.5. In the sign-off run of a clean clone at commit ffc5efd the machine carried up to 18 processes on 8 cores, and all but the slow_cold brownout had finished after 50 minutes.
 
 ## Layout of the project
 
