@@ -16,7 +16,7 @@ VSS ──┴────────────┴─────────�
 
 ## Results at the typical corner
 
-Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. The figures come from the whole sign-off run (`bash .ci/run` in a clean clone with an empty HOME) of 2026-12-25 at commit ffc5efd, which was stopped after 50 minutes with only the brownout bench at slow_cold unfinished, and whose startup bench at slow_cold was too short (see below). The startup figures come from `signoff sim signoff/restref.toml startup --samples 0` at each corner on the same day, with the longer run of the present deck, and the brownout figure at slow_cold from `signoff sim signoff/restref.toml brownout --corner slow_cold --samples 0` on the circuit before the wire loads of G1 and S10 were corrected.
+Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Every figure comes from the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone with an empty HOME) of 2026-12-25 at commit 145fb9a, which ended `SIGNOFF OPEN` with every open item in `signoff/pending`.
 
 | Figure | Typical | Other corners | Limit |
 |---|---|---|---|
@@ -38,9 +38,9 @@ Figures come from the schematic, simulated with the kit's junction areas and the
 | Stack unit against ML unit current, sleep and FAST | −3.05 and −3.33 % | −0.58 and −1.20 % fast_hot, −7.03 and −7.69 % slow_cold | ±0.5 % (project rows), not met |
 | VREF after a sleep-to-FAST edge | falls 572 mV, back within 1 % in 18.1 ms | 452 mV and 2.03 ms fast_hot, 524 mV and 125 ms slow_cold | 50 mV and 2 ms (project rows), not met |
 | VREF after a FAST-to-sleep edge | rises 372 mV, back within 1 % in 45.9 ms | 372 mV and 8.1 ms fast_hot, 276 mV and 230 ms slow_cold | 50 mV and 50 ms (project rows), not met |
-| VREF after a 100 us dip to 0.5 V | −0.014 mV | −0.014 mV fast_hot, +0.027 mV slow_cold | ±1 mV (project row) |
+| VREF after a 100 us dip to 0.5 V | −0.014 mV | −0.014 mV fast_hot, +0.96 mV slow_cold | ±1 mV (project row) |
 
-Every transient row now gives a figure at slow_cold. The tc and line sweeps there run whole since their judged FAST runs step at 10 us at most (note "Settled FAST VREF wanders with the step"). In the sign-off run at ffc5efd the startup bench at slow_cold ran 360 ms, and VREF still rose 2.5 mV between 200 and 280 ms once G1 and S10 carried their wire loads, so its settled check failed; the deck now runs half as long again.
+Every transient row now gives a figure at slow_cold. The tc and line sweeps there run whole since their judged FAST runs step at 10 us at most (note "Settled FAST VREF wanders with the step"). In the sign-off run at commit ffc5efd the startup bench at slow_cold ran 360 ms, and VREF still rose 2.5 mV between 200 and 280 ms once G1 and S10 carried their wire loads, so its settled check failed; the deck now runs half as long again. The brownout restart at slow_cold read +0.027 mV before the wire loads of G1 and S10 were corrected and +0.96 mV after, so a settled sleep VREF there is not known better than about 1 mV, which is the row's whole window.
 
 The mode and brownout benches (`benches/edges.py`) run each edge from a settled state. The mode bench powers up in FAST at a coarse charge tolerance and settles in tight runs, crosses the FAST-to-sleep edge in a tight run that keeps every timepoint, follows the recovery coarse and settles sleep in tight runs. It holds sleep until 200 ms (typical) after the edge, because the off banks' floating nodes still discharge and a shorter sleep makes the dip after the next edge smaller, and then crosses the sleep-to-FAST edge and settles FAST in tight runs. The brownout bench settles sleep the same way, crosses the dip in a tight run and settles again after a coarse recovery. Only the tight runs are judged, each until VREF moves less than 0.3 mV over a run's last third and passes the 0.1 % check since the edge. Settled VREF values still differ by up to about 0.6 mV between runs of other histories or maximum steps, so the mode shift carries about 0.1 % and the restart about 0.3 mV of numerical spread. The supply source of the dip run carries a 1 GOhm load, without which the run stopped with a timestep too small at slow_cold (note "Timestep too small in the supply dip"). The vref and power decks power up at a coarse charge tolerance and switch to the project's options for the last 40 % of their run, which the post judges (`doc/notes/tolerances.rst`).
 
@@ -70,7 +70,7 @@ Both install the Python packages they use, with pinned versions (numpy, scipy, m
 
 `make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit ffc5efd, `make typical` took 2 minutes 24 seconds on an otherwise idle 8-core machine and exited 0.
 
-CI is long, because every transient row now runs whole at slow_cold, where every branch current is a sixth of typical. Each tight sleep run of 300 ms there costs about 10 minutes of one core, and the tc, line, psrr, mode and brownout benches need about twenty of them. Alone, with four power-ups at a time, the tc sweep at slow_cold took 31 minutes and the line sweep 28, and the brownout bench 37 minutes and the mode bench 18.5. In the sign-off run of a clean clone at commit ffc5efd the machine carried up to 18 processes on 8 cores, and all but the slow_cold brownout had finished after 50 minutes.
+CI is long, because every transient row now runs whole at slow_cold, where every branch current is a sixth of typical. Each tight sleep run of 300 ms there costs about 10 minutes of one core, and the tc, line, psrr, mode and brownout benches need about twenty of them. Alone, with four power-ups at a time, the tc sweep at slow_cold took 31 minutes and the line sweep 28, and the brownout bench 37 minutes and the mode bench 18.5. The whole `bash .ci/run` in a clean clone with an empty HOME at commit 145fb9a took 50 minutes 30 seconds on an otherwise idle 8-core machine, which carried up to 18 processes at its peak, and ended `SIGNOFF OPEN` with the planted fault caught. The sign-off starts its benches in the order of its rows, so the slow_cold brownout, the last to start, set that time.
 
 ## Layout of the project
 
