@@ -74,6 +74,12 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def last_third_swing(time, vref):
+    """How far VREF moves over the last third of a run, in volts."""
+    tail = vref[time >= time[-1] * 2 / 3]
+    return tail.max() - tail.min()
+
+
 class Chain:
     """Transients that each start from the last one's final node voltages."""
 
@@ -82,7 +88,6 @@ class Chain:
         self.mode = mode
         self.stop = stop or threading.Event()
         self.steps = steps
-        self.quiet = QUIET_VOLTS
         self.currents = list(currents)
         self.raw = None
         self.scale = PROCESS_SCALE[os.environ["SIGNOFF_PROCESS"]]
@@ -164,12 +169,12 @@ class Chain:
             raw = self.run(f"{name}_{attempt}", temperature, supply_from, supply_to, seconds, state)
             time, vref = trace(raw, "v(vref)")
             state = node_voltages(raw, skip=DRIVEN)
-            tail = vref[time >= time[-1] * 2 / 3]
-            if tail.max() - tail.min() < self.quiet:
+            swing = last_third_swing(time, vref)
+            if swing < QUIET_VOLTS:
                 return vref[-1], state
             supply_from = supply_to
             seconds = STEP_SECONDS[self.mode]
-        raise NotSettled(f"{name}: VREF still moves {1e3 * (tail.max() - tail.min()):.3f} mV over the last third after "
+        raise NotSettled(f"{name}: VREF still moves {1e3 * swing:.3f} mV over the last third after "
                          f"{MORE_STEPS + 1} runs")
 
     def follow(self, name, temperature, supply, seconds, state, vectors, coarse=0.0, least=0.0, points=300, **shape):
@@ -199,20 +204,20 @@ class Chain:
             parts.append(traces(raw, vectors))
             state = node_voltages(raw, skip=DRIVEN)
             time, vref = parts[-1]["time"], parts[-1]["v(vref)"]
-            tail = vref[time >= time[-1] * 2 / 3]
+            swing = last_third_swing(time, vref)
             record = join(parts)
             try:
                 settling_time(record["time"], record["v(vref)"], EDGE_AT)
                 since_edge = "settled"
             except NotSettled:
                 since_edge = "not settled"
-            progress(f"{name}_{attempt}: VREF {vref[-1]:.6f} V, {1e3 * (tail.max() - tail.min()):.3f} mV over the "
+            progress(f"{name}_{attempt}: VREF {vref[-1]:.6f} V, {1e3 * swing:.3f} mV over the "
                      f"last third, {since_edge} since the edge")
-            if tail.max() - tail.min() < self.quiet and since_edge == "settled":
+            if swing < QUIET_VOLTS and since_edge == "settled":
                 break
             seconds = STEP_SECONDS[self.mode]
         else:
-            raise NotSettled(f"{name}: VREF still moves {1e3 * (tail.max() - tail.min()):.3f} mV over the last third, "
+            raise NotSettled(f"{name}: VREF still moves {1e3 * swing:.3f} mV over the last third, "
                              f"{since_edge} since the edge, after {MORE_STEPS + 1} runs")
 
         # hold the settled state coarse

@@ -54,11 +54,8 @@ def node_voltages(path, skip=()):
 
 def trace(path, name):
     """One variable of an ASCII raw file, against its first variable (time)."""
-    names, table = read_ascii(path)
-    lowered = [entry.lower() for entry in names]
-    if name.lower() not in lowered:
-        raise MeasureError(f"{path}: no trace {name}")
-    return table[:, 0], table[:, lowered.index(name.lower())]
+    found = traces(path, [name])
+    return found["time"], found[name]
 
 
 def traces(path, names):
