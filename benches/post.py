@@ -133,8 +133,13 @@ def edges(time, level, threshold):
 
 ML_UNIT = "@n.xdut.xcore.xml1.nsg13_lv_pmos"
 STACK_UNIT = "@n.xdut.xcore.xstack.xu6.nsg13_lv_pmos"
-DEVICES = {"q1": "xq1.xq1", "q2": "xq2.xq1", "q1_bank": "xq1b", "q2_bank": "xq2b"}
-COLLECTORS = {device: device_current(f"@q.xdut.xcore.{path}.qnpn13g2", "ic") for device, path in DEVICES.items()}
+# instances read for each device, and how many units each stands for
+# Each array's units take their base from C1 and X in turn, so its first two units stand for half the array each.
+# A bank is one instance with m for each base.
+DEVICES = {"q1": {"xq1.xq1": 12, "xq1.xq2": 12}, "q2": {"xq2.xq1": 96, "xq2.xq2": 96},
+           "q1_bank": {"xq1b": 1, "xq1bx": 1}, "q2_bank": {"xq2b": 1, "xq2bx": 1}}
+COLLECTORS = {path: device_current(f"@q.xdut.xcore.{path}.qnpn13g2", "ic")
+              for paths in DEVICES.values() for path in paths}
 UNITS = {"ml": device_current(ML_UNIT, "ige"), "stack": device_current(STACK_UNIT, "ige")}
 MODE_TRACES = ["v(vref)", "v(fast)"] + list(COLLECTORS.values()) + list(UNITS.values())
 
@@ -176,9 +181,9 @@ def mode(traces, sleep_end=None):
     def pin(name, when):
         return value_at(time, traces[name], when)
 
-    counts = {"q1": 24, "q2": 192, "q1_bank": 1, "q2_bank": 1}
     for label, when, suffixes in (("sleep", sleep_end, ("",)), ("fast", time[-1], ("", "_bank"))):
-        collector = {device: sum(counts[device + suffix] * pin(names[device + suffix], when) for suffix in suffixes)
+        collector = {device: sum(count * pin(names[path], when)
+                                 for suffix in suffixes for path, count in DEVICES[device + suffix].items())
                      for device in ("q1", "q2")}
         emit(f"collector_{label}_pct", 100.0 * (collector["q1"] / collector["q2"] - 1.0))
         emit(f"density_{label}_pct", 100.0 * (pin(units["stack"], when) / pin(units["ml"], when) - 1.0))

@@ -4,17 +4,20 @@
 import pathlib
 import sys
 
-# name, ports, instance count, Nx, terminal map (collector, base, emitter)
+# name, ports, instance count, Nx, terminal map (collector, bases in turn, emitter)
+# Odd units take their base from b, even units from c, so each array's base current comes half from
+# either branch of the core.
 ARRAYS = [
-    ("restref_q1", "c e vss", 24, 1, ("c", "c", "e")),
-    ("restref_q2", "c b e vss", 192, 1, ("c", "b", "e")),
+    ("restref_q1", "c b e vss", 24, 1, ("c", ("c", "b"), "e")),
+    ("restref_q2", "c b e vss", 192, 1, ("c", ("b", "c"), "e")),
 ]
 
 
 def array(name, ports, count, nx, terminals):
-    collector, base, emitter = terminals
+    collector, bases, emitter = terminals
     lines = [f".subckt {name} {ports}"]
-    lines += [f"xq{index} {collector} {base} {emitter} vss npn13G2 Nx={nx} selft=0" for index in range(1, count + 1)]
+    lines += [f"xq{index} {collector} {bases[(index - 1) % len(bases)]} {emitter} vss npn13G2 Nx={nx} selft=0"
+              for index in range(1, count + 1)]
     lines.append(f".ends {name}")
     return "\n".join(lines)
 

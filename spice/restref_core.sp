@@ -30,8 +30,12 @@ xp2d p2c pg vdd vdd sg13_hv_pmos w=60u l=10u ng=6
 xn1 g1 g1 c1 vss sg13_hv_nmos w=4u l=4u
 xn2 pg g1 x vss sg13_hv_nmos w=4u l=4u
 
-* Q1, Q2 at 1:8
-xq1 c1 vss vss restref_q1
+* Q1, Q2 at 1:8, bases crossed
+* Half the units of each array take their base from C1 and half from X, so P1 and P2 each feed half of every
+* base current and Q1 and Q2 run at equal collector currents whatever the beta. A diode Q1 would leave Q1 short by
+* both base currents, 5 % at typical and 11 % at slow_cold. X and C1 sit within an offset of N1 and N2, which
+* moves both arrays' bases alike and so leaves delta VBE alone to first order.
+xq1 c1 x vss vss restref_q1
 xq2 x c1 e2 vss restref_q2
 
 * collector junction balance on C1
@@ -60,22 +64,27 @@ xml12 vss e2 vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0
 xsml e2 fasth mlb vss sg13_hv_nmos w=5u l=10u
 xmlb vss mlb vss vss sg13_lv_pmos w=520u l=0.13u ng=52 pre_layout=0 m=96
 
-* Q1 bank, switched as a diode
-* the switch carries 8/9 of the C1 current; its off leakage lifts QB1 until the bank takes it, so it is self-limiting
+* Q1 bank, bases crossed as in Q1
+* the collector switch carries 8/9 of the C1 current; the bases come from BB and BX, which carry base current
+* only, so the switch's drop moves the bank's VCB and not its VBE
 xsq1 c1 fasth qb1 vss sg13_hv_nmos w=10u l=10u
-xq1b qb1 qb1 vss vss npn13G2 Nx=8 selft=0 m=24
+xq1b qb1 bb vss vss npn13G2 Nx=8 selft=0 m=12
+xq1bx qb1 bx vss vss npn13G2 Nx=8 selft=0 m=12
 xdc1b qb1 qb1 qb1 vss npn13G2 Nx=8 selft=0 m=168
 
-* Q2 bank, collectors, bases and emitters switched
+* Q2 bank, collectors, bases and emitters switched, bases crossed as in Q2
 * A drop on the collector and base switches only moves the bank's VCB or its base current, so they are long and narrow
-* to keep their off leakage out of X and C1. The base is pulled to VSS in sleep, because a bank left on C1 would take
-* base current. The emitters leave E2 in sleep, because E2's delta VBE reverse-biases them and they then take
-* picoamperes from ML at 70 C.
+* to keep their off leakage out of X and C1. BB and BX, the bases switched from C1 and X, are pulled to VSS in sleep,
+* because a bank left on them would take base current. The emitters leave E2 in sleep, because E2's delta VBE
+* reverse-biases them and they then take picoamperes from ML at 70 C.
 xsq2c x fasth xb vss sg13_hv_nmos w=1u l=10u
 xsq2b c1 fasth bb vss sg13_hv_nmos w=1u l=10u
 xsq2p bb fastl vss vss sg13_hv_nmos w=1u l=0.45u
+xsq2x x fasth bx vss sg13_hv_nmos w=1u l=10u
+xsqxp bx fastl vss vss sg13_hv_nmos w=1u l=0.45u
 xsq2e e2 fasth e2b vss sg13_hv_nmos w=5u l=10u
-xq2b xb bb e2b vss npn13G2 Nx=8 selft=0 m=192
+xq2b xb bb e2b vss npn13G2 Nx=8 selft=0 m=96
+xq2bx xb bx e2b vss npn13G2 Nx=8 selft=0 m=96
 
 * output stack
 xstack vdd vss pg vref fasth fastl s10 restref_stack

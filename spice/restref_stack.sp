@@ -67,15 +67,21 @@ xsp11 s11 fastl b11 s11 sg13_hv_pmos w=2u l=0.4u
 xsp12 vref fastl b12 vref sg13_hv_pmos w=2u l=0.4u
 
 * Q3 as a diode
-* Two units: at three times the first branch current the sleep VREF rose with temperature, and half the density
-* steepens VBE3 by VT ln 2 against it. Separate instances, so that their spread averages.
+* Six units: with the bases crossed, delta VBE no longer falls short by the base current, and with two units the
+* sleep VREF at typical rose 10.2 mV from 0 to 70 C. Ten units turned that into a fall of 3.4 mV, about 120 uV/C
+* for each factor of e in density; six leave 29.8 ppm/C in sleep and 23.1 ppm/C in FAST. Separate instances, so
+* that their spread averages.
 xq3u1 s0 s0 vss vss npn13G2 Nx=1 selft=0
 xq3u2 s0 s0 vss vss npn13G2 Nx=1 selft=0
+xq3u3 s0 s0 vss vss npn13G2 Nx=1 selft=0
+xq3u4 s0 s0 vss vss npn13G2 Nx=1 selft=0
+xq3u5 s0 s0 vss vss npn13G2 Nx=1 selft=0
+xq3u6 s0 s0 vss vss npn13G2 Nx=1 selft=0
 
 * Q3 bank
 * long, so its off leakage stays out of Q3's current; 44 kOhm at 1.6 V still passes the bank within 0.1 mV
 xsq3 s0 fasth q3b vss sg13_hv_nmos w=2u l=10u
-xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0 m=2
+xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0 m=6
 
 * collector junction balance on VREF
 * a twelfth of Q2's junctions, so P3 copies the collector current without X's leakage

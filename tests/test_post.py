@@ -68,9 +68,9 @@ def mode_record(sleep_level=0.98, fast_level=0.97):
     volts[into_fast] = fast_level - 0.5 * numpy.exp(-(time[into_fast] - 0.25) / 0.002)
     record = {"time": time, "v(vref)": volts, "v(fast)": fast}
     # every device's share of a unit collector current, so that Q1 and Q2 match
-    units = {"q1": 24, "q2": 192, "q1_bank": 1, "q2_bank": 1}
-    for device, name in post.COLLECTORS.items():
-        record[name] = numpy.full_like(time, 1.0 / units[device])
+    for paths in post.DEVICES.values():
+        for path, count in paths.items():
+            record[post.COLLECTORS[path]] = numpy.full_like(time, 1.0 / (len(paths) * count))
     record[post.UNITS["ml"]] = numpy.full_like(time, 2.0)
     record[post.UNITS["stack"]] = numpy.full_like(time, 1.9)
     return record

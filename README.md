@@ -1,6 +1,6 @@
 # restref
 
-restref is a nanowatt bandgap voltage reference for the always-on domain of an IoT sensor node on IHP SG13G2. Every branch current is the gate tunnelling current of thin-oxide sg13_lv PMOS devices whose source, drain and n-well are tied together (leakage units). ML, twelve leakage units, sits across the ΔVBE of a 1:8 npn13G2 pair and sets a PTAT current of about 180 pA at typical. A twelfth of that current flows through twelve more units, one at each stack position at ML's current density, above Q3, two npn13G2 units, so Vref = VBE3 + 12·ΔVBE. A FAST pin switches in ×8 banks beside ML, every stack unit, Q1, Q2 and Q3, which raises every current ninefold at unchanged current density. At power-up the start-up pulls the mirror gate PG at about ten times the core's current and lets go once a detector sees the mirror at about half its final current.
+restref is a nanowatt bandgap voltage reference for the always-on domain of an IoT sensor node on IHP SG13G2. Every branch current is the gate tunnelling current of thin-oxide sg13_lv PMOS devices whose source, drain and n-well are tied together (leakage units). ML, twelve leakage units, sits across the ΔVBE of a 1:8 npn13G2 pair and sets a PTAT current of about 180 pA at typical. A twelfth of that current flows through twelve more units, one at each stack position at ML's current density, above Q3, six npn13G2 units, so Vref = VBE3 + 12·ΔVBE. Half the units of Q1 and of Q2 take their base from C1 and half from X, so the two branches share the base current equally and Q1 and Q2 run at equal collector currents whatever the β. A FAST pin switches in ×8 banks beside ML, every stack unit, Q1, Q2 and Q3, which raises every current ninefold at unchanged current density. At power-up the start-up pulls the mirror gate PG at about ten times the core's current and lets go once a detector sees the mirror at about half its final current.
 
 ```
 VDD ──┬────────────┬──────────────┬────────────── start-up: pulls PG, lifts G1, senses VREF
@@ -8,8 +8,8 @@ VDD ──┬────────────┬─────────�
       │G1          │PG            │VREF ── MOS cap ── VSS
      N1 (diode)   N2 (gate G1)   12 units ║ 12 banks of 8
       │C1          │X             │S0
-     Q1 ×24       Q2 ×192        Q3 ×2 ║ bank Nx=8
-    (C=B)         │E2             │
+     Q1 ×24       Q2 ×192        Q3 ×6 ║ bank Nx=8
+  (bases C1, X)    │E2            │
       │           ML ×12 ║ bank   │
 VSS ──┴────────────┴──────────────┴───────────────
 ```
