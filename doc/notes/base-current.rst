@@ -1,17 +1,106 @@
 Base current of Q1, Q2 and the stack
 ====================================
 
-The npn13G2 base current upsets the core in two ways. P1 feeds Q1's collector and both bases
-while P2 feeds Q2's collector only, so Q1 runs below Q2's density and ΔVBE falls short of
-VT·ln 8. ML carries Q2's emitter current, but P3 copies P2's collector current, so every stack
-unit runs below ML's density and drops less than ΔVBE. The card's non-ideal base current (IBEN
-with NEN = 2) makes β fall with density, from about 80 at fast_hot to about 10 at slow_cold, so
-no fixed ratio cancels either error.
+The npn13G2 base current upsets the core in two ways. With Q1 as a diode, P1 fed Q1's collector
+and both bases while P2 fed Q2's collector only, so Q1 ran below Q2's density and ΔVBE fell short
+of VT·ln 8 (error 1). ML carries Q2's emitter current, but P3 copies P2's current, so every stack
+unit runs below ML's density by what P2 does not carry of Q2's base current (error 2). The card's
+non-ideal base current (IBEN with NEN = 2) makes β fall with density, from about 80 at fast_hot
+to about 10 at slow_cold, so no fixed ratio cancels either error.
 
-This version does not compensate either error. The mode bench prints both residuals in each
-mode (rows ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast``,
-each limited to ±0.5 %). At three times the first circuit's branch current the errors are a
-third smaller than they were, and VREF at slow_cold meets its floor.
+This version removes error 1 by crossing the bases and halves error 2; it does not compensate
+error 2 further. The mode bench prints both residuals in each mode (rows ``collector_sleep``,
+``collector_fast``, ``density_sleep`` and ``density_fast``, each limited to ±0.5 %).
+
+Crossed bases
+-------------
+
+Half the units of Q1 and of Q2 take their base from C1 and half from X, and so do half of each
+bank (BB is switched from C1, BX from X). N1 and N2 carry P1's and P2's equal currents, so C1 and
+X sit within N1's and N2's offset of each other. Then P1 feeds Q1's collectors and half of every
+base current, and P2 feeds Q2's collectors and the other half, so the mirror sets
+I_C1 = I_C2 whatever the β, at every corner, temperature and mode. An offset between C1 and X
+moves half of each array's units up and half down, so ΔVBE keeps it only in second order, and the
+units whose base sits on the other node see a VCB of that offset alone (0.3 to 1.7 mV), which keeps
+their collector-base leakage a small fraction of its saturated value. It costs no current and no
+device.
+
+P2 now carries I_C2 plus half of both base currents, while ML carries I_C2 plus Q2's whole base
+current, so error 2 becomes (I_B1 − I_B2)/2: half the difference of the two base currents in
+place of Q2's whole base current. Q1 runs at eight times Q2's density and has the higher β, so the
+stack still runs below ML's density at typical and slow_cold.
+
+.. list-table:: Residuals with crossed bases
+   :header-rows: 1
+
+   * - Run (corner, mode, temperature)
+     - I_C1 against I_C2
+     - Stack unit against ML unit
+     - VREF
+   * - ``X_typ_sleep_t`` (typical, sleep, 27 C, 200 ms)
+     - +0.00 %
+     - −0.72 %
+     - 1.0112 V
+   * - ``X_typ_fast`` (typical, FAST, 27 C, 60 ms)
+     - −0.01 %
+     - −0.77 %
+     - 1.0105 V
+   * - ``X_t70_sleep`` (typical, sleep, 70 C, 200 ms)
+     - −0.12 %
+     - −0.09 %
+     - 1.0189 V
+   * - ``X_t70_fast`` (typical, FAST, 70 C, 60 ms)
+     - +0.03 %
+     - −0.77 %
+     - 1.0142 V
+   * - ``X_fh_sleep`` (fast_hot, sleep, 100 ms)
+     - +0.40 %
+     - +0.53 %
+     - 1.0629 V
+   * - ``X_fh_fast`` (fast_hot, FAST, 60 ms)
+     - +0.33 %
+     - +0.05 %
+     - 1.0575 V
+   * - ``X_sc_fast`` (slow_cold, FAST, 300 ms)
+     - −0.11 %
+     - −2.28 %
+     - 0.9717 V
+
+These are experiment power-ups on 2026-12-25 of the schematic core, start-up and mode buffer with
+the bench load and the estimated wire loads, Q3 still as two units, at the project's options,
+each figure the mean over the last 30 % of the run and every instance's current summed. The sums
+of the base currents give the split of error 2: at typical in sleep Q1's base current is 1.42 %
+and Q2's 3.51 % of the collector current, so (I_B1 − I_B2)/2 = −1.05 %; at fast_hot 0.67 % and
+1.55 %. The rest of each density figure comes from leakage. At fast_hot in sleep 192 collector
+junctions on X leak 63.4 pA into the substrate, which the 168 dummies on C1 balance and the 16 on
+VREF take back out of the stack, E2 loses 1.9 pA through the off switches of the ML and Q2 banks,
+and N1 carries 6.4 pA more than N2 (1375.2 against 1368.8 pA), which is the +0.40 % of the
+collector figure. Two changes aimed at that last pair were tried and left out, because neither
+moved either figure at fast_hot in sleep by more than 0.01 %: a cascode under P2 gated from S10
+like P1's, and the start-up's stop device as two in series. Where the 6.4 pA enters is not
+measured.
+
+The two rows of error 2 cannot both be met by routing alone. For I_C1 = I_C2 each branch must
+carry the same share of the base currents beyond its collectors, and for the stack at ML's
+density P2's share must be Q2's whole base current, so the two branches together would need
+2·I_B2 where only I_B1 + I_B2 exists. Any split of Q1's and Q2's bases between C1 and X that
+gives I_C1 = I_C2 leaves (I_B1 − I_B2)/2. Closing the rest needs a copy of I_B2 − I_B1 with gain,
+and a base current can be measured only through a follower into a base, whose VCB lets the
+collector-base leakage in at 70 C: the failure of the second and third builds below. The
+figures of the sign-off run are in the README and ``signoff/pending``.
+
+Power-up at fast_hot
+   During the first 100 us of a sleep power-up at fast_hot, N2 passes about 1 uA into X, which Q2
+   cannot carry through ML, so X rises to about 0.52 V and Q1's units with their base on X carry
+   it as base current, saturated, with C1 near 0.31 V. One experiment power-up of this kind (with
+   the P2 cascode and the stop pair above) stopped at 76 us with a timestep too small at a Q1
+   unit. Runs without those two changes, and every sign-off run so far, finished.
+
+The circuit without crossed bases
+---------------------------------
+
+Q1 was a diode and Q2's bases were all on C1. At three times the first circuit's branch current
+the errors were a third smaller than they had been, and VREF at slow_cold met its floor.
 
 .. list-table:: Residuals without compensation
    :header-rows: 1
@@ -77,6 +166,8 @@ stack at 88.7 % of ML's density at slow_cold, and VREF at 0.874 V.
 
 A compensation that was built and left out
 ------------------------------------------
+
+The three builds below were made on the circuit without crossed bases.
 
 The compensation below was built and measured on the circuit of commit 4a6c712 and then left
 out, because with it the FAST VREF rings. In the mode bench at typical (``signoff sim signoff/restref.toml mode

@@ -352,3 +352,52 @@ Loose options can settle on a false state. A sleep power-up at fast_hot with ``c
 and ``abstol = 1e-16`` ended at VREF = 0.318 V with 512 nA from the supply, where the project's
 options give 1.0457 V and 2.83 nA (experiment runs of the circuit of commit e6d8274). Judge only
 runs at the project's options.
+
+A largest step in place of the charge floor
+-------------------------------------------
+
+A sleep tail at slow_cold with a looser charge floor and a largest step of 10 us, as the judged
+FAST runs use, would cost a ninth of the tight tail. It does not give the tight level. Three
+copies of the tight part of the tc sweep's sleep point at 0 C (slow_cold, 300 ms from the coarse
+run's last state, the deck of the clean-clone run at commit 40ab146) were run on one core each on
+2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol, largest step
+     - CPU
+     - Accepted
+     - Rejected
+     - Iterations
+     - Final VREF
+     - Last third
+   * - 1e-17, 1.5 ms (the sweep's tight part)
+     - 1,046 s (four runs side by side)
+     - 107,961
+     - 42,243
+     - 441,436
+     - 0.912114 V
+     - 0.16 mV
+   * - 1e-15, 10 us
+     - 118 s
+     - 30,012
+     - 0
+     - 102,794
+     - 0.918790 V
+     - 0.03 mV
+   * - 1e-16, 10 us
+     - 117 s
+     - 30,012
+     - 1
+     - 104,362
+     - 0.918815 V
+     - 0.66 mV
+
+Both runs with the fixed step climbed steadily for 200 ms, 6.7 mV above the tight run, and then
+held there, so their last third looks settled on a level that no tight run reaches. The same
+test in FAST at slow_cold, both at ``chgtol = 1e-17`` for 600 ms from the sweep's FAST start,
+put the run with a 10 us step 0.5 mV below the run with the timestep control's own steps
+(0.91030 V against 0.91075 to 0.91085 V, 163 s against 7.5 s), with neither drifting. Why a fixed
+step moves the settled level, by much more in sleep, is not explained; the sleep runs therefore
+keep the charge floor of the tight options, and the FAST level is known to about 0.5 mV.
