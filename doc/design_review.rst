@@ -275,18 +275,17 @@ core and are answered with its redraw. The others and their state in this versio
    * - G4
      - The base current cut ΔVBE and the stack's density, most at slow_cold.
      - high
-     - Not compensated in this version. Three times the branch current cut both errors, and
-       VREF at slow_cold meets its floor. A compensation with a base follower and a
-       base-current replica was built twice and left out (``doc/notes/base-current.rst``). The
-       first build starved its follower at power-up. The second, with a bias under the
-       follower and a pre-charge of G1, met both budgets at typical and at slow_cold in FAST,
-       but at 70 C Q2's collector-base leakage reached the stack through P3 and the sleep TC
-       at typical rose to about 320 ppm/C. A third, a follower from G1 at VCB near zero,
-       holds the first error within 0.11 % at every point measured, but still lets enough
-       leakage through at 70 C to move the stack's density by 1.4 %, and has no replica yet.
-       The residuals are printed and limited.
+     - Half the units of Q1, Q2 and their banks take their base from C1 and half from X, so P1
+       and P2 each feed half of every base current and Q1 and Q2 run at equal collector
+       currents at any β (``doc/notes/base-current.rst``, "Crossed bases"). That leaves the
+       stack at (I_B1 − I_B2)/2 from ML's density, below the budget only at fast_hot in FAST;
+       closing it needs a copy of a base current with gain, which no build so far has held at
+       70 C. Three earlier builds with a base follower and a replica were left out: the first
+       starved its follower at power-up, the second let Q2's collector-base leakage reach the
+       stack through P3 at 70 C, the third still moved the stack's density by 1.4 % from 27 to
+       70 C. The residuals are printed and limited.
      - ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast`` rows of
-       the mode bench (listed)
+       the mode bench (the density rows listed)
    * - G5
      - FAST settling is bounded by the mirror pole.
      - high
@@ -309,10 +308,12 @@ core and are answered with its redraw. The others and their state in this versio
    * - G10
      - The budgets limited a level, not its change over temperature and between modes.
      - high
-     - The residual rows limit each level in both modes. At typical in sleep the stack figure
-       moves from −3.07 % at 27 C to −2.45 % at 70 C, and the off banks take 0.13 % of a unit's
-       current summed over the twelve nodes at 70 C, both above budget (listed).
-     - mode bench; tc bench at every corner
+     - The residual rows limit each level in both modes. With crossed bases the collector
+       residual at typical moves by 0.12 % from 27 to 70 C in sleep, the stack figure by 0.63 %,
+       and the stack figure differs between the modes by 0.27 % at typical and 0.62 % at
+       fast_hot; the off banks take 0.13 % of a unit's current summed over the twelve nodes at
+       70 C. All are above budget (listed under ``base_current_change``).
+     - mode bench; experiment power-ups at 0, 27 and 70 C
    * - G11
      - A well shared with its bank makes the sleep well loss nine times larger.
      - medium

@@ -25,3 +25,13 @@ The sweeps now power up with ``chgtol = 1e-16`` and judge only a tight part run 
 state (Tolerances of settled transients). The tc sweep at typical (2026-12-25, one point at a
 time) took 23 to 36 s for each coarse sleep power-up and 95 to 109 s for each tight part of
 80 ms, against 251 s for the tight sleep power-up of the vref bench.
+
+The separate instances of Q1 and Q2 are now the larger part of a step's cost. The tight part of
+the tc sweep's sleep point at 0 C (slow_cold, the deck of the clean-clone run at commit 40ab146)
+was run for 20 ms twice on 2026-12-25, side by side on an idle machine: with the 216 units as
+they are it took 36.4 s (7,525 accepted and 2,914 rejected points, 32,176 iterations, 27.7 s of
+it loading devices), and with each array as one instance with ``m`` 14.8 s (7,600, 2,935 and
+32,057; 12.6 s). Without mismatch the two netlists are the same circuit. The sign-off gives the
+samples row and the corner runs the same cells, and nothing in a deck's header tells a sample
+from a corner run, so the arrays stay separate everywhere, and the whole sign-off run pays about
+two and a half times for every step of every run.
