@@ -37,6 +37,14 @@ stack still runs below ML's density at typical and slow_cold.
      - I_C1 against I_C2
      - Stack unit against ML unit
      - VREF
+   * - ``Z_t0_sleep`` (typical, sleep, 0 C, 250 ms, Q3 as six units)
+     - +0.05 %
+     - −0.69 %
+     - 0.9823 V
+   * - ``Z_t0_fast`` (typical, FAST, 0 C, 60 ms, Q3 as six units)
+     - −0.02 %
+     - −0.84 %
+     - 0.9810 V
    * - ``X_typ_sleep_t`` (typical, sleep, 27 C, 200 ms)
      - +0.00 %
      - −0.72 %
@@ -67,7 +75,7 @@ stack still runs below ML's density at typical and slow_cold.
      - 0.9717 V
 
 These are experiment power-ups on 2026-12-25 of the schematic core, start-up and mode buffer with
-the bench load and the estimated wire loads, Q3 still as two units, at the project's options,
+the bench load and the estimated wire loads, Q3 as two units unless stated, at the project's options,
 each figure the mean over the last 30 % of the run and every instance's current summed. The sums
 of the base currents give the split of error 2: at typical in sleep Q1's base current is 1.42 %
 and Q2's 3.51 % of the collector current, so (I_B1 − I_B2)/2 = −1.05 %; at fast_hot 0.67 % and
