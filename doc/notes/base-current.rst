@@ -83,10 +83,14 @@ and Q2's 3.51 % of the collector current, so (I_B1 − I_B2)/2 = −1.05 %; at f
 junctions on X leak 63.4 pA into the substrate, which the 168 dummies on C1 balance and the 16 on
 VREF take back out of the stack, E2 loses 1.9 pA through the off switches of the ML and Q2 banks,
 and N1 carries 6.4 pA more than N2 (1375.2 against 1368.8 pA), which is the +0.40 % of the
-collector figure. Two changes aimed at that last pair were tried and left out, because neither
-moved either figure at fast_hot in sleep by more than 0.01 %: a cascode under P2 gated from S10
-like P1's, and the start-up's stop device as two in series. Where the 6.4 pA enters is not
-measured.
+collector figure. Zero-volt sources in every branch at G1 and PG (an experiment restart of 30 ms
+from the same state, ``P_fh_sleep``) place those 6.4 pA: N2's drain junction, at PG about 2.5 V
+above the substrate, takes 3.6 pA of the 1372.5 pA that P2 passes; P1's chain and its cascode gain
+3.0 pA of n-well leakage on the way down against 1.2 pA in P2's chain; and P1's channel carries
+1.1 pA more than P2's. The start-up's injector, enable and stop devices pass under 0.02 pA each.
+Two changes were tried and left out, because neither moved either figure at fast_hot in sleep by
+more than 0.01 %: a cascode under P2 gated from S10 like P1's, and the stop device as two in
+series.
 
 The two rows of error 2 cannot both be met by routing alone. For I_C1 = I_C2 each branch must
 carry the same share of the base currents beyond its collectors, and for the stack at ML's
