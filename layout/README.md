@@ -73,3 +73,7 @@ The run of `make drawn` on 2026-12-24 gave:
 | wide-metal spacing, `layout/rules.py` | no violation, smallest space beside a wide line 0.255 um on Metal2 | |
 
 The extracted netlist has every finger as its own device, some 10,000 in all, so a simulation of the drawn core is much slower than one of the schematic. A sleep power-up of the extracted core (with the netlists and decks of that morning) ran for 71 minutes at typical and at slow_cold without finishing and was then stopped, so the configuration's `vref_drawn` row has no figure yet and the configuration stays out of `signoff/` and CI until it can run within CI's time. The extracted wiring also loads the slow nodes far more than the estimated wire loads of the schematic (about 0.3 pF on each stack node and on VREF, 0.75 pF on E2 and 1 pF on C1).
+
+## Long-finger units
+
+`leakage_units.py` draws leakage units in a few long fingers from the kit's PCell, either one unit with a tie beside each outer strip (`LeakageUnit`) or a row of units in one n-well that share their outer strips (`draw_row`). A row gets a tie wherever one is needed to keep every finger within 19 um of a tie, because the kit's deck does not check LU.a. `restref_core.py` does not use it yet. The note Long-finger leakage units gives the limits, the simulated unit and the choice of eight fingers of 65 um, and `tests/test_leakage_units.py` checks the drawing.
