@@ -23,7 +23,8 @@ and the model card has no width bound. The rules that a long finger meets are th
      - Where it applies
    * - LU.a, P+ Activ in NWell to an n-well tie
      - at most 20 um
-     - Every finger. The kit's KLayout deck and ``layout/rules.py`` do not check it.
+     - Every finger. Only the kit's maximal rule deck checks it, not the deck that ``signoff`` runs
+       nor ``layout/rules.py``.
    * - LU.d, n-well tie Activ beyond its Cont
      - at most 6 um
      - A tie beside a finger must be contacted along its whole length.
@@ -193,7 +194,9 @@ no violation in the kit's deck, LVS matched, and the extraction gave exactly one
 finger (4 and 8 for a unit, 36 and 72 for a position, 432 for the ML row). LVS also matched the
 drawn unit of 4 fingers against a schematic unit of 52 fingers, because only the total width is
 compared. LU.a, measured with the distance search of ``layout/rules.py``, gave at most 2.41 um for
-a unit drawn alone and 18.73 um for a position of 8 fingers (limit 20 um).
+a unit drawn alone and 18.73 um for a position of 8 fingers (limit 20 um). The kit's maximal rule
+deck, run by itself in KLayout with its latch-up rules on, found no violation in the five cells
+and found LU.a in a unit of 8 fingers drawn without ties.
 
 The rows carry no dummies. One dummy unit at each end of a position adds two ninths to its well
 and makes the row of 8 fingers too wide for ties at its ends only, so ``draw_row`` then adds a

@@ -76,4 +76,4 @@ The extracted netlist has every finger as its own device, some 10,000 in all, so
 
 ## Long-finger units
 
-`leakage_units.py` draws leakage units in a few long fingers from the kit's PCell, either one unit with a tie beside each outer strip (`LeakageUnit`) or a row of units in one n-well that share their outer strips (`draw_row`). A row gets a tie wherever one is needed to keep every finger within 19 um of a tie, because the kit's deck does not check LU.a. `restref_core.py` does not use it yet. The note Long-finger leakage units gives the limits, the simulated unit and the choice of eight fingers of 65 um, and `tests/test_leakage_units.py` checks the drawing.
+`leakage_units.py` draws leakage units in a few long fingers from the kit's PCell, either one unit with a tie beside each outer strip (`LeakageUnit`) or a row of units in one n-well that share their outer strips (`draw_row`). A row gets a tie wherever one is needed to keep every finger within 19 um of a tie, because the kit's deck that signoff runs does not check LU.a. `restref_core.py` does not use it yet. The note Long-finger leakage units gives the limits, the simulated unit and the choice of eight fingers of 65 um, and `tests/test_leakage_units.py` checks the drawing.
