@@ -102,8 +102,9 @@ The current changes by 0.3% from 52 fingers to 2, and the channel and bulk terms
 0.02% of it. The capacitance changes with the count of fingers in the netlist because the card
 divides the outer fringe capacitance (``cfrw``) by ``ng``. The extraction gives one device a
 finger with ``ng = 1``, so a drawn unit carries about 410 fF whatever its finger count, 40% more
-than the schematic's 288 fF. The extracted test unit of 8 fingers gave 16.369 pA and 422.6 fF
-with its wiring, and the present drawn core has the same excess on every unit.
+than the schematic's 288 fF. With their wiring, the extracted test unit of 8 fingers gave
+16.369 pA and 422.6 fF, and one unit drawn as ``restref_core.py`` draws it gave 16.328 pA and
+409.8 fF from 52 devices, so the present drawn core has the same excess on every unit.
 
 You must start a DC sweep of one unit at 1 mV, not at 0 V. From 0 V at 0 C, gmin and source
 stepping fail at the first point and the transient operating point that follows did not finish
