@@ -188,16 +188,17 @@ devices again at 17% more junction current in each position.
 Checks
 ------
 
-The test cells (one unit of 4 and one of 8 fingers, a position of each, and the ML row of 4
-fingers) were drawn with ``LeakageUnit`` and ``draw_row`` and checked by ``signoff run`` with
-``--only drc,lvs,pex -j 1`` on 2026-12-25 (experiment configuration, not committed). DRC found
-no violation in the kit's deck, LVS matched, and the extraction gave exactly one device for each
-finger (4 and 8 for a unit, 36 and 72 for a position, 432 for the ML row). LVS also matched the
-drawn unit of 4 fingers against a schematic unit of 52 fingers, because only the total width is
-compared. LU.a, measured with the distance search of ``layout/rules.py``, gave at most 2.41 um for
-a unit drawn alone and 18.73 um for a position of 8 fingers (limit 20 um). The kit's maximal rule
-deck, run by itself in KLayout with its latch-up rules on, found no violation in the five cells
-and found LU.a in a unit of 8 fingers drawn without ties.
+The test cells (one unit of 4 and one of 8 fingers, and a position and an ML row of each) were
+drawn with ``LeakageUnit`` and ``draw_row`` and checked by ``signoff run`` with
+``--only drc,lvs,pex -j 1`` on 2026-12-25 (experiment configuration, not committed). DRC found no
+violation in the kit's deck, LVS matched, and the extraction gave exactly one device for each
+finger (4 and 8 for a unit, 36 and 72 for a position, 432 and 864 for an ML row). DRC of the ML row
+of 8 fingers took 112 s. LVS also matched the drawn unit of 4 fingers against a schematic unit of
+52 fingers, because only the total width is compared. LU.a, measured with the distance search of
+``layout/rules.py``, gave at most 2.41 um for a unit drawn alone and 18.73 um for a position or ML
+row of 8 fingers (limit 20 um). The kit's maximal rule deck, run by itself in KLayout with its
+latch-up rules on, found no violation in the six cells and found LU.a in a unit of 8 fingers drawn
+without ties.
 
 The rows carry no dummies. One dummy unit at each end of a position adds two ninths to its well
 and makes the row of 8 fingers too wide for ties at its ends only, so ``draw_row`` then adds a
