@@ -176,12 +176,12 @@ The present figures are those of one unit as ``restref_core.py`` draws it and of
      - 6.24 pA
 
 The well can't be smaller than the finger pitch of 0.51 um² for each um of width, and a row
-comes within 6% of it. The ties beside a unit drawn alone cost more than its fingers, so units
-must share a well. About a third of a position's junction current comes from the well's
+comes within 6% of it. A unit drawn alone with its own ties needs up to twice the well of a
+row, so units must share a well. About a third of a position's junction current comes from the well's
 perimeter, so a narrow row of few fingers loses what it saves in area.
 
-Eight fingers of 65 um are the choice. A position then has the smallest well and the lowest
-junction current, 35% below the present position, and the 216 units of ML, the stack and their
+Eight fingers of 65 um are the choice. A position then has the smallest well and, with 13
+fingers, the lowest junction current, 35% below the present position, and the 216 units of ML, the stack and their
 banks give 1,728 devices where the present core gives some 10,000. Four fingers would halve the
 devices again at 17% more junction current in each position.
 
