@@ -81,7 +81,10 @@ xq3u6 s0 s0 vss vss npn13G2 Nx=1 selft=0
 * Q3 bank
 * long, so its off leakage stays out of Q3's current; 44 kOhm at 1.6 V still passes the bank within 0.1 mV
 xsq3 s0 fasth q3b vss sg13_hv_nmos w=2u l=10u
-xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0 m=6
+* Five Nx = 8 units where six would keep Q3's density: in FAST the banks' own beta leaves the stack 0.2 to 0.7 %
+* further below ML's density than in sleep, so FAST VREF sat 1.7 mV (typical) to 5.4 mV (fast_hot) below sleep, and
+* the mode shift reached 0.52 %. A sixth more density lifts VBE3 by VT ln(54/46) in FAST alone.
+xq3b q3b q3b vss vss npn13G2 Nx=8 selft=0 m=5
 
 * collector junction balance on VREF
 * a twelfth of Q2's junctions, so P3 copies the collector current without X's leakage
