@@ -8,8 +8,8 @@ unit runs below ML's density by what P2 does not carry of Q2's base current (err
 non-ideal base current (IBEN with NEN = 2) makes β fall with density, from about 80 at fast_hot
 to about 10 at slow_cold, so no fixed ratio cancels either error.
 
-This version removes error 1 by crossing the bases and halves error 2; it does not compensate
-error 2 further. The mode bench prints both residuals in each mode (rows ``collector_sleep``,
+This version removes error 1 by crossing the bases, which also cuts error 2 to half the
+difference of the two base currents. It does not compensate error 2 further. The mode bench prints both residuals in each mode (rows ``collector_sleep``,
 ``collector_fast``, ``density_sleep`` and ``density_fast``, each limited to ±0.5 %).
 
 Crossed bases
