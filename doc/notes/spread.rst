@@ -127,6 +127,12 @@ in the clean-clone CI run of the same commit. A sigma from 30 samples is uncerta
 13 %, so the two agree. Read the table as shares, and scale the sum down by the ratio 0.79/0.84
 when you compare a resized design with the sample row.
 
+The table predates the crossed bases and Q3 as six units, and ``make spread`` was not run again.
+With the bases crossed, an offset of N1 and N2 moves half of each array up and half down, so it
+reaches ΔVBE only in second order, and six Q3 units average their area spread over three times
+as many instances. The sign-off's 30 samples gave σ/μ = 0.74 % in the whole run of 2026-12-25 at
+commit acbb37c.
+
 Almost all of each group's spread comes from one parameter:
 
 .. list-table:: Move of Vref for a one-sigma group shift (mV)
