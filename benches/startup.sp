@@ -13,9 +13,10 @@ xload 0 vref 0 0 sg13_hv_nmos w=10u l=2.2u
 
 * run length from the oxide corner
 .include "$ROOT/benches/run_length.inc"
-* At slow_cold VREF still rose 2.5 mV between 200 and 280 ms once G1 and S10 carried their wire loads, so the run
-* is half as long again as the 60 ms that had sufficed before.
-.param tstop = {90m * scale}
+* At slow_cold VREF still rose 2.5 mV between 200 and 280 ms once G1 and S10 carried their wire loads, and with
+* Q3's bank of five it held at 0.9465 V from 150 to 400 ms and then rose 2.3 mV by 480 ms, so the run is twice the
+* 60 ms that had sufficed before.
+.param tstop = {120m * scale}
 
 * a 10 us first step, since a longer one stalls the first timepoint at 70 C
 * a maximum step of a thousandth of the run, and never above 10 us
