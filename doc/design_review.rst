@@ -310,8 +310,8 @@ core and are answered with its redraw. The others and their state in this versio
      - high
      - The residual rows limit each level in both modes. With crossed bases the collector
        residual at typical moves by 0.12 % from 27 to 70 C in sleep, the stack figure by 0.63 %,
-       and the stack figure differs between the modes by 0.27 % at typical and 0.62 % at
-       fast_hot; the off banks take 0.13 % of a unit's current summed over the twelve nodes at
+       and the stack figure differs between the modes by 0.26 % at typical, 0.61 % at fast_hot
+       and 1.29 % at slow_cold; the off banks take 0.13 % of a unit's current summed over the twelve nodes at
        70 C. All are above budget (listed under ``base_current_change``).
      - mode bench; experiment power-ups at 0, 27 and 70 C
    * - G11

@@ -33,7 +33,9 @@ acbb37c, Q3's bank still of six units.
      - 0.9483 and 0.9393 V
 
 Result: typical meets 80 ppm/C and the 40 ppm/C stretch, and both extreme corners improve
-(233.4 and 255.9 ppm/C before), but neither meets the row.
+(233.4 and 255.9 ppm/C before), but neither meets the row. With Q3's bank of five units, which
+moves FAST alone (the whole run at commit 3590a67), sleep gave 29.1, 195.6 and 136.7 ppm/C and
+FAST 15.7, 148.2 and 208.6 ppm/C at typical, fast_hot and slow_cold.
 
 Analysis. At typical the FAST VREF falls about 23 uV/C. At fast_hot it rises almost linearly by
 137 uV/C, and at slow_cold it falls by 207 uV/C. Of that fall, 5.6 mV come in the last 10 C,

@@ -98,8 +98,30 @@ density P2's share must be Q2's whole base current, so the two branches together
 2·I_B2 where only I_B1 + I_B2 exists. Any split of Q1's and Q2's bases between C1 and X that
 gives I_C1 = I_C2 leaves (I_B1 − I_B2)/2. Closing the rest needs a copy of I_B2 − I_B1 with gain,
 and a base current can be measured only through a follower into a base, whose VCB lets the
-collector-base leakage in at 70 C: the failure of the second and third builds below. The
-figures of the sign-off run are in the README and ``signoff/pending``.
+collector-base leakage in at 70 C: the failure of the second and third builds below.
+
+The whole sign-off run of 2026-12-25 at commit 3590a67 (Q3 as six units with a bank of five)
+gave these residuals from the mode bench:
+
+.. list-table:: Residuals in the sign-off run
+   :header-rows: 1
+
+   * - Corner
+     - I_C1 against I_C2, sleep and FAST
+     - Stack unit against ML unit, sleep and FAST
+   * - typical
+     - +0.01 % and −0.01 %
+     - −0.61 % and −0.86 %
+   * - fast_hot
+     - +0.41 % and +0.34 %
+     - +0.55 % and −0.06 %
+   * - slow_cold
+     - +0.07 % and −0.07 %
+     - −1.60 % and −2.90 %
+
+The FAST stack figure at slow_cold is read at the end of a FAST run that had only just passed its
+0.3 mV band, and the FAST power-up of the same bench had settled 1.5 mV higher, so that figure is
+the least certain of the six.
 
 Power-up at fast_hot
    During the first 100 us of a sleep power-up at fast_hot, N2 passes about 1 uA into X, which Q2

@@ -16,35 +16,37 @@ VSS ──┴────────────┴─────────�
 
 ## Results at the typical corner
 
-Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Every figure comes from the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone with an empty HOME) of 2026-12-25 at commit 145fb9a, which ended `SIGNOFF OPEN` with every open item in `signoff/pending`.
+Figures come from the schematic, simulated with the kit's junction areas and the estimated wire loads of `spice/restref_wires.sp`. Every leakage unit sets `pre_layout=0`, so it carries the current that the extraction gives it. The Verilog-A model is not built yet. Every figure comes from the whole sign-off run (`signoff run signoff/restref.toml`, through `bash .ci/run` in a clean clone with an empty HOME) of 2026-12-25 at commit 3590a67, which ended `SIGNOFF OPEN` with every open item in `signoff/pending`.
 
 | Figure | Typical | Other corners | Limit |
 |---|---|---|---|
-| Vref after sleep power-up | 0.9796 V | 1.0457 V fast_hot, 0.9123 V slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V |
-| Vref spread, 30 samples | σ/μ = 0.79 % | | 1 % |
-| Sleep settling to 1 % | 49.1 ms | 8.7 ms fast_hot, 284 ms slow_cold | printed |
-| Start-up lets go of PG | 0.90 ms | 0.044 ms fast_hot, 8.4 ms slow_cold | printed |
-| Vref peak above its settled value | 0.006 % | 0.012 % fast_hot, 0.052 % slow_cold | 1 % (project row) |
-| Sleep supply power at 1.8 V | 0.707 nW | | 3 nW (1 nW stretch) |
-| Sleep TC, 0 to 70 C | 47.1 ppm/C | 233.4 ppm/C fast_hot, 255.9 ppm/C slow_cold | 80 ppm/C, met at typical |
-| FAST TC, 0 to 70 C | 33.6 ppm/C | 171.8 ppm/C fast_hot, 341.1 ppm/C slow_cold | printed |
-| Line sensitivity, sleep and FAST | 0.16 and 0.17 %/V | 0.42 and 0.43 %/V fast_hot, 0.11 and 0.11 %/V slow_cold | 0.5 %/V |
-| DC PSRR, sleep | −57.8 dB | −38.2 dB fast_hot, −38.5 dB slow_cold | printed |
-| FAST power-up to 1 % | 12.7 ms | 2.47 ms fast_hot, 117 ms slow_cold | 2 ms, out of reach |
-| FAST power-up peak | 0.004 % | 0.001 % fast_hot, 0.005 % slow_cold | 1 % (project row) |
-| Largest voltage across a thin oxide | 0.057 V | 0.131 V fast_hot, 0.053 V slow_cold | 1.1 V |
-| Mode shift | 0.20 % | 0.49 % fast_hot, 0.48 % slow_cold | 0.5 % |
-| Q1 against Q2 collector current, sleep and FAST | −4.96 and −4.98 % | −1.85 and −1.95 % fast_hot, −10.99 and −11.23 % slow_cold | ±0.5 % (project rows), not met |
-| Stack unit against ML unit current, sleep and FAST | −3.05 and −3.33 % | −0.58 and −1.20 % fast_hot, −7.03 and −7.69 % slow_cold | ±0.5 % (project rows), not met |
-| VREF after a sleep-to-FAST edge | falls 572 mV, back within 1 % in 18.1 ms | 452 mV and 2.03 ms fast_hot, 524 mV and 125 ms slow_cold | 50 mV and 2 ms (project rows), not met |
-| VREF after a FAST-to-sleep edge | rises 372 mV, back within 1 % in 45.9 ms | 372 mV and 8.1 ms fast_hot, 276 mV and 230 ms slow_cold | 50 mV and 50 ms (project rows), not met |
-| VREF after a 100 us dip to 0.5 V | −0.014 mV | −0.014 mV fast_hot, +0.96 mV slow_cold | ±1 mV (project row) |
+| Vref after sleep power-up | 0.9819 V | 1.0289 V fast_hot, 0.9484 V slow_cold | 0.95 to 1.15 V (typical), 0.90 to 1.20 V |
+| Vref spread, 30 samples | σ/μ = 0.74 % | | 1 % |
+| Sleep settling to 1 % | 49.3 ms | 8.8 ms fast_hot, 259 ms slow_cold | printed |
+| Start-up lets go of PG | 0.87 ms | 0.060 ms fast_hot, 8.0 ms slow_cold | printed |
+| Vref peak above its settled value | 0.001 % | 0.038 % fast_hot, 0.008 % slow_cold | 1 % (project row) |
+| Sleep supply power at 1.8 V | 0.745 nW | | 3 nW (1 nW stretch) |
+| Sleep TC, 0 to 70 C | 29.1 ppm/C | 195.6 ppm/C fast_hot, 136.7 ppm/C slow_cold | 80 ppm/C (40 ppm/C stretch), met at typical |
+| FAST TC, 0 to 70 C | 15.7 ppm/C | 148.2 ppm/C fast_hot, 208.6 ppm/C slow_cold | printed |
+| Line sensitivity, sleep and FAST | 0.19 and 0.18 %/V | 0.42 and 0.42 %/V fast_hot, 0.14 and 0.09 %/V slow_cold | 0.5 %/V |
+| DC PSRR, sleep | −59.7 dB | −38.0 dB fast_hot, −42.1 dB slow_cold | printed |
+| FAST power-up to 1 % | 12.3 ms | 3.02 ms fast_hot, 81.5 ms slow_cold | 2 ms, out of reach |
+| FAST power-up peak | 0.007 % | 0.003 % fast_hot, 0.007 % slow_cold | 1 % (project row) |
+| Largest voltage across a thin oxide | 0.058 V | 0.136 V fast_hot, 0.066 V slow_cold | 1.1 V |
+| Mode shift | 0.25 % | 0.03 % fast_hot, 0.31 % slow_cold | 0.5 % |
+| Q1 against Q2 collector current, sleep and FAST | +0.01 and −0.01 % | +0.41 and +0.34 % fast_hot, +0.07 and −0.07 % slow_cold | ±0.5 % (project rows) |
+| Stack unit against ML unit current, sleep and FAST | −0.61 and −0.86 % | +0.55 and −0.06 % fast_hot, −1.60 and −2.90 % slow_cold | ±0.5 % (project rows), not met |
+| VREF after a sleep-to-FAST edge | falls 373 mV, back within 1 % in 10.4 ms | 391 mV and 1.84 ms fast_hot, 252 mV and 39.8 ms slow_cold | 50 mV and 2 ms (project rows), not met |
+| VREF after a FAST-to-sleep edge | rises 390 mV, back within 1 % in 46.0 ms | 432 mV and 8.5 ms fast_hot, 249 mV and 212 ms slow_cold | 50 mV and 50 ms (project rows), not met |
+| VREF after a 100 us dip to 0.5 V | −0.061 mV | +0.059 mV fast_hot, −0.012 mV slow_cold | ±1 mV (project row) |
 
-Every transient row now gives a figure at slow_cold. The tc and line sweeps there run whole since their judged FAST runs step at 10 us at most (note "Settled FAST VREF wanders with the step"). In the sign-off run at commit ffc5efd the startup bench at slow_cold ran 360 ms, and VREF still rose 2.5 mV between 200 and 280 ms once G1 and S10 carried their wire loads, so its settled check failed; the deck now runs half as long again. The brownout restart at slow_cold read +0.027 mV before the wire loads of G1 and S10 were corrected and +0.96 mV after, so a settled sleep VREF there is not known better than about 1 mV, which is the row's whole window.
+Half the units of Q1, Q2 and their banks take their base from C1 and half from X, so P1 and P2 each feed half of every base current and Q1 and Q2 run at equal collector currents at any β. The stack then runs below ML's density by half the difference of the two base currents, which is the larger at slow_cold (`doc/notes/base-current.rst`). Q3's bank has five Nx = 8 units where six would keep Q3's density, so VBE3 rises in FAST by about as much as the banks' own β lowers the stack there, and the two modes agree within the mode-shift row at every corner.
 
-The mode and brownout benches (`benches/edges.py`) run each edge from a settled state. The mode bench powers up in FAST at a coarse charge tolerance and settles in tight runs, crosses the FAST-to-sleep edge in a tight run that keeps every timepoint, follows the recovery coarse and settles sleep in tight runs. It holds sleep until 200 ms (typical) after the edge, because the off banks' floating nodes still discharge and a shorter sleep makes the dip after the next edge smaller, and then crosses the sleep-to-FAST edge and settles FAST in tight runs. The brownout bench settles sleep the same way, crosses the dip in a tight run and settles again after a coarse recovery. Only the tight runs are judged, each until VREF moves less than 0.3 mV over a run's last third and passes the 0.1 % check since the edge. Settled VREF values still differ by up to about 0.6 mV between runs of other histories or maximum steps, so the mode shift carries about 0.1 % and the restart about 0.3 mV of numerical spread. The supply source of the dip run carries a 1 GOhm load, without which the run stopped with a timestep too small at slow_cold (note "Timestep too small in the supply dip"). The vref and power decks power up at a coarse charge tolerance and switch to the project's options for the last 40 % of their run, which the post judges (`doc/notes/tolerances.rst`).
+Every transient row gives a figure at slow_cold. The tc and line sweeps there run whole since their judged FAST runs step at 10 us at most (note "Settled FAST VREF wanders with the step"), and that step sets the settled FAST level only to about 0.5 mV (note "Tolerances of settled transients"). At slow_cold the FAST power-up of the startup bench holds VREF at 0.9465 V from 150 to 400 ms and then rises 2.3 mV before 480 ms, which is not explained, so the deck runs 120 ms scaled, 720 ms there. A settled sleep VREF at slow_cold is not known better than about 1 mV, which is the brownout row's whole window.
 
-The start-up pulls PG at about ten times the core's current and lets go at about half the mirror's final current, so VREF rises from below in both modes (`doc/notes/start-up-slew.rst`, `doc/notes/start-up-overshoot.rst`). The drawn core of `layout/` predates the present circuit and no longer matches it. What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
+The mode and brownout benches (`benches/edges.py`) run each edge from a settled state. The mode bench powers up in FAST at a coarse charge tolerance and settles in tight runs, crosses the FAST-to-sleep edge in a tight run that keeps every timepoint, follows the recovery coarse and settles sleep in tight runs. It holds sleep until 200 ms (typical) after the edge, because the off banks' floating nodes still discharge and a shorter sleep makes the dip after the next edge smaller, and then crosses the sleep-to-FAST edge and settles FAST in tight runs. The brownout bench settles sleep the same way, crosses the dip in a tight run and settles again after a coarse recovery. Only the tight runs are judged, each until VREF moves less than 0.3 mV over a run's last third and passes the 0.1 % check since the edge. Settled VREF values still differ by up to about 1.5 mV between runs of other histories at slow_cold, so the mode shift carries up to about 0.15 % and the restart about 0.3 mV of numerical spread. The supply source of the dip run carries a 1 GOhm load, without which the run stopped with a timestep too small at slow_cold (note "Timestep too small in the supply dip"). The vref and power decks power up at a coarse charge tolerance and switch to the project's options for the last 40 % of their run, which the post judges (`doc/notes/tolerances.rst`).
+
+The start-up pulls PG at about ten times the core's current and lets go at about half the mirror's final current, so VREF rises from below in both modes (`doc/notes/start-up-slew.rst`, `doc/notes/start-up-overshoot.rst`). The drawn core of `layout/` predates the present circuit and no longer matches it; `layout/leakage_units.py` draws the leakage units in eight long fingers for the next drawing (`doc/notes/long-fingers.rst`). What is not met, and why, is in `signoff/pending` and the notes under `doc/notes/`.
 
 ## Pins
 
@@ -68,9 +70,9 @@ Two commands do all the set-up and work on a fresh machine:
 
 Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib, klayout). CI runs `bash .ci/run`, which checks for the tools and calls `make check`.
 
-`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit ffc5efd, `make typical` took 2 minutes 24 seconds on an otherwise idle 8-core machine and exited 0.
+`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-25 at commit 3590a67, `make typical` took 1 minute 54 seconds on an otherwise idle 8-core machine and exited 0.
 
-CI is long, because every transient row now runs whole at slow_cold, where every branch current is a sixth of typical. Each tight sleep run of 300 ms there costs about 10 minutes of one core, and the tc, line, psrr, mode and brownout benches need about twenty of them. Alone, with four power-ups at a time, the tc sweep at slow_cold took 31 minutes and the line sweep 28, and the brownout bench 37 minutes and the mode bench 18.5. The whole `bash .ci/run` in a clean clone with an empty HOME at commit 145fb9a took 50 minutes 30 seconds on an otherwise idle 8-core machine, which carried up to 18 processes at its peak, and ended `SIGNOFF OPEN` with the planted fault caught. The sign-off starts its benches in the order of its rows, so the slow_cold brownout, the last to start, set that time.
+CI is long, because every transient row runs whole at slow_cold, where every branch current is a sixth of typical. Each tight sleep run of 300 ms there costs about 10 to 15 minutes of one core, and the tc, line, psrr, mode and brownout benches need about twenty of them. Every step also pays about two and a half times for the 216 separate npn13G2 instances of Q1 and Q2, which the samples row needs, because the sign-off gives samples and corner runs the same cells (`doc/notes/transient-cost.rst`). The whole `bash .ci/run` in a clean clone with an empty HOME at commit 3590a67 took 59 minutes 26 seconds on an otherwise idle 8-core machine and ended `SIGNOFF OPEN` with the planted fault caught. The sign-off starts its benches in the order of its rows, so the slow_cold psrr and brownout benches, the last to start, set that time.
 
 ## Layout of the project
 

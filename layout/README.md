@@ -72,6 +72,8 @@ The run of `make drawn` on 2026-12-24 gave:
 | LU.b, `layout/rules.py` | largest distance of N+ active from a tie 11.1 um (limit 20 um) | 2 s |
 | wide-metal spacing, `layout/rules.py` | no violation, smallest space beside a wide line 0.255 um on Metal2 | |
 
+The netlist has grown since (twelve ML units, the crossed bases, Q3 as six units). At commit b9a5d8a `make layout` drew it into 814.4 x 777.2 um; DRC and LVS were not run on that drawing.
+
 The extracted netlist has every finger as its own device, some 10,000 in all, so a simulation of the drawn core is much slower than one of the schematic. A sleep power-up of the extracted core (with the netlists and decks of that morning) ran for 71 minutes at typical and at slow_cold without finishing and was then stopped, so the configuration's `vref_drawn` row has no figure yet and the configuration stays out of `signoff/` and CI until it can run within CI's time. The extracted wiring also loads the slow nodes far more than the estimated wire loads of the schematic (about 0.3 pF on each stack node and on VREF, 0.75 pF on E2 and 1 pF on C1).
 
 ## Long-finger units
