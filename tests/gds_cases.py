@@ -7,6 +7,18 @@ import klayout.db as db
 
 LABEL = (50, 25)
 
+# Kit layers, repeated here rather than imported from the layout code, so a swapped layer there shows up
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+TOPMETAL2 = (134, 0)
+
 
 def write_gds(path, shapes, labels=(), cell="TOP"):
     layout = db.Layout()

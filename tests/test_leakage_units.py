@@ -6,20 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from gds_cases import ACTIV, CONT, METAL3, NWELL, POLY, PSD, VIA2
+
 ROOT = Path(__file__).resolve().parents[1]
 KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 WIDTH = 520000
 LENGTH = 130
-
-# Layer numbers are repeated here rather than imported, so a swapped layer in the
-# module shows up.
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
 
 
 @pytest.fixture(scope="module")

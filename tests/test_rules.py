@@ -9,19 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from gds_cases import run_script, write_gds
+from gds_cases import ACTIV, METAL1, METAL2, NWELL, PSD, TOPMETAL2, run_script, write_gds
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "rules.py"
 TECH = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
-
-# Layer numbers are repeated here rather than imported, so a swapped layer in the
-# script shows up.
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-TOPMETAL2 = (134, 0)
 
 
 def run(path, *options):
