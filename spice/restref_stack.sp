@@ -69,8 +69,8 @@ xsp12 vref fastl b12 vref sg13_hv_pmos w=2u l=0.4u
 * Q3 as a diode
 * Six units: with the bases crossed, delta VBE no longer falls short by the base current, and with two units the
 * sleep VREF at typical rose 10.2 mV from 0 to 70 C. Ten units turned that into a fall of 3.4 mV, about 120 uV/C
-* for each factor of e in density; six leave 29.8 ppm/C in sleep and 23.1 ppm/C in FAST. Separate instances, so
-* that their spread averages.
+* for each factor of e in density; six leave 29.1 ppm/C in sleep and, with the bank of five below, 15.7 ppm/C in
+* FAST. Separate instances, so that their spread averages.
 xq3u1 s0 s0 vss vss npn13G2 Nx=1 selft=0
 xq3u2 s0 s0 vss vss npn13G2 Nx=1 selft=0
 xq3u3 s0 s0 vss vss npn13G2 Nx=1 selft=0
