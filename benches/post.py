@@ -108,7 +108,7 @@ def startup(folder):
     emit("peak_pct", overshoot_pct(volts))
     emit("release_ms", 1e3 * release_time(time, traces[pull]))
 
-    # largest gate-to-well voltage of any leakage unit
+    # largest gate-to-well voltage of the core's leakage units
     stack = [traces[stack_node(index)] for index in range(12)] + [volts]
     across = [traces["v(xdut.xcore.e2)"], traces["v(xdut.xcore.mlb)"]]
     across += [stack[index + 1] - stack[index] for index in range(12)]

@@ -65,8 +65,10 @@ not built yet, the row names it and the part stands in ``signoff/pending``.
    * - R8
      - A thin-oxide re-arm device across VDD would see up to 3.3 V.
      - high
-     - The start-up uses sg13_hv devices only. Its re-arm is an off sg13_hv PMOS.
-     - startup bench (``oxide_max_v``, limit 1.1 V); brownout bench (``restart_mv``, 1 mV)
+     - Every start-up device across VDD is sg13_hv, and the re-arm is an off sg13_hv PMOS.
+       The start-up's reference unit is its one thin-oxide device.
+     - startup bench (``oxide_max_v`` over the core's leakage units without the start-up's
+       reference unit, limit 1.1 V); brownout bench (``restart_mv``, 1 mV)
    * - R9
      - Leakage width dominates the area.
      - low
@@ -238,7 +240,7 @@ in this version follow.
      - The post script names device currents as ngspice writes them.
      - ``tests/test_rawfile.py`` on ``device_current.raw``; mode bench
 
-The corners work was then reviewed from its runs (G1 to G13). G3, G8 and G9 concern the drawn
+The corners work was then reviewed from its runs (G1 to G14). G3, G8 and G9 concern the drawn
 core and are answered with its redraw. The others and their state in this version follow.
 
 .. list-table::
@@ -287,9 +289,9 @@ core and are answered with its redraw. The others and their state in this versio
      - ``collector_sleep``, ``collector_fast``, ``density_sleep`` and ``density_fast`` rows of
        the mode bench (the density rows listed)
    * - G5
-     - FAST settling is bounded by the mirror pole.
+     - At typical and slow_cold, FAST settling is bounded by the mirror pole.
      - high
-     - ``fast_startup`` is out of reach with three attempts, whose records hold the measured
+     - ``fast_startup`` is out of reach there with three attempts, whose records hold the measured
        loop and unit time constants. The mode-edge rows keep their limits and have three
        recorded attempts each (``doc/attempts/mode_edges-*.rst``).
      - startup and mode benches at every corner
@@ -335,3 +337,8 @@ core and are answered with its redraw. The others and their state in this versio
        process that the sign-off sets.
      - vref, power and startup decks, the sweeps and the mode and brownout benches;
        ``make crossings`` is not built yet (listed)
+   * - G14
+     - Above 2.5 V with tt or ss transistors, the FAST start-up lets go before the core runs.
+     - high
+     - None yet. Only the fast_hot startup run judges a FAST power-up at 3.3 V.
+     - listed under ``fast_startup`` and ``crossings``

@@ -37,9 +37,10 @@ read for its last decay at typical and slow_cold.
      - 12.5 ms
      - 158.6 ms
 
-Two time constants bound the row, and neither depends on the start-up. PG carries about 27 pF,
-and a 1 % error of VREF is about 1.5 % of P3's current, or about 0.5 mV on PG, so no preset can
-place PG closely enough and the last part of every FAST power-up decays with the mirror loop.
+At typical and slow_cold two time constants bound the row, and neither depends on the start-up.
+PG carries about 27 pF, and a 1 % error of VREF is about 1.5 % of P3's current, or about 0.5 mV on PG, so no preset can
+place PG closely enough and the last part of the FAST power-up at these corners decays with the
+mirror loop.
 That loop rings, so a second pole sits near its crossover, and its envelope decays with 1.28 ms
 at typical and 6.75 ms at slow_cold, against the hand estimate C_PG·n·VT/I of about 0.6 ms and
 3.3 ms (n = 1.4, with I of 1.7 nA and 0.27 nA from the settled supply current). Each leakage unit is also its own RC, and because both its
@@ -47,4 +48,7 @@ conductance and its capacitance follow the width, the ninefold banks do not shor
 last decay, 2.51 ms at typical and 12.5 ms at slow_cold, is that unit time constant. From a start
 10 % away, a decay of 2.51 ms needs 5.8 ms to reach 1 %, and 29 ms at slow_cold. A 2 ms FAST
 power-up therefore needs a mirror with less gate capacitance than the spread allows and a preset
-of VREF and every stack node within about 1 %, and is out of reach with this architecture.
+of VREF and every stack node within about 1 %, and is out of reach with this architecture at
+typical and slow_cold. Above about 2.5 V with typical and slow transistors these time constants do
+not bound the row, because the start-up lets go before the core runs and VREF falls back, so the
+FAST power-up there fails the row by far more.

@@ -26,13 +26,13 @@ Figures come from the schematic, simulated with the kit's junction areas and the
 | Start-up lets go of PG | 0.87 ms | 0.060 ms fast_hot, 8.0 ms slow_cold | printed |
 | Vref peak above its settled value | 0.001 % | 0.038 % fast_hot, 0.008 % slow_cold | 1 % (project row) |
 | Sleep supply power at 1.8 V | 0.745 nW | | 3 nW (1 nW stretch) |
-| Sleep TC, 0 to 70 C | 29.1 ppm/C | 195.6 ppm/C fast_hot, 136.7 ppm/C slow_cold | 80 ppm/C (40 ppm/C stretch), met at typical |
+| Sleep TC, 0 to 70 C | 29.1 ppm/C | 195.6 ppm/C fast_hot, 136.7 ppm/C slow_cold | 80 ppm/C (40 ppm/C stretch), met at typical without n-well leakage, which the kit's models and extraction leave out. With the stand-in well diodes the sleep VREF collapses at typical and 70 C (`well_diode` in `signoff/pending`). |
 | FAST TC, 0 to 70 C | 15.7 ppm/C | 148.2 ppm/C fast_hot, 208.6 ppm/C slow_cold | printed |
 | Line sensitivity, sleep and FAST | 0.19 and 0.18 %/V | 0.42 and 0.42 %/V fast_hot, 0.14 and 0.09 %/V slow_cold | 0.5 %/V |
 | DC PSRR, sleep | −59.7 dB | −38.0 dB fast_hot, −42.1 dB slow_cold | printed |
-| FAST power-up to 1 % | 12.3 ms | 3.02 ms fast_hot, 81.5 ms slow_cold | 2 ms, out of reach |
+| FAST power-up to 1 % | 12.3 ms | 3.02 ms fast_hot, 81.5 ms slow_cold. Above about 2.5 V with typical and slow transistors the start-up lets go before the core runs, VREF falls back, and the power-up fails the row by far more than these figures. | 2 ms, out of reach at typical and slow_cold |
 | FAST power-up peak | 0.007 % | 0.003 % fast_hot, 0.007 % slow_cold | 1 % (project row) |
-| Largest voltage across a thin oxide | 0.058 V | 0.136 V fast_hot, 0.066 V slow_cold | 1.1 V |
+| Largest voltage across the oxide of a core leakage unit (the start-up's reference unit is not in the figure) | 0.058 V | 0.136 V fast_hot, 0.066 V slow_cold | 1.1 V |
 | Mode shift | 0.25 % | 0.03 % fast_hot, 0.31 % slow_cold | 0.5 % |
 | Q1 against Q2 collector current, sleep and FAST | +0.01 and −0.01 % | +0.41 and +0.34 % fast_hot, +0.07 and −0.07 % slow_cold | ±0.5 % (project rows) |
 | Stack unit against ML unit current, sleep and FAST | −0.61 and −0.86 % | +0.55 and −0.06 % fast_hot, −1.60 and −2.90 % slow_cold | ±0.5 % (project rows), not met |
@@ -55,7 +55,7 @@ The start-up pulls PG at about ten times the core's current and lets go at about
 | VDD | supply | 1.6 to 3.3 V, always on |
 | VSS | ground | substrate and ground |
 | FAST | input | CMOS level on VDD, high selects FAST mode, must be driven |
-| VREF | output | about 0.98 V, for MOS gates only (0.1 pF in the testbenches), no DC load |
+| VREF | output | about 0.98 V, drives thick-oxide (sg13_hv) MOS gates only (0.1 pF in the testbenches). A thin-oxide gate's tunnelling current is a DC load that the sleep branch cannot supply. |
 
 ## Set-up
 
