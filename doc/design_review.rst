@@ -338,7 +338,7 @@ core and are answered with its redraw. The others and their state in this versio
      - vref, power and startup decks, the sweeps and the mode and brownout benches;
        ``make crossings`` is not built yet (listed)
    * - G14
-     - Above 2.5 V with tt or ss transistors, the FAST start-up lets go before the core runs.
+     - Above about 2.5 V with tt or ss transistors, the FAST start-up lets go before the core runs.
      - high
      - None yet. Only the fast_hot startup run judges a FAST power-up at 3.3 V.
      - listed under ``fast_startup`` and ``crossings``
