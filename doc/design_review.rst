@@ -240,7 +240,7 @@ in this version follow.
      - The post script names device currents as ngspice writes them.
      - ``tests/test_rawfile.py`` on ``device_current.raw``; mode bench
 
-The corners work was then reviewed from its runs (G1 to G14). G3, G8 and G9 concern the drawn
+The corners work was then reviewed from its runs (G1 to G15). G3, G8 and G9 concern the drawn
 core and are answered with its redraw. The others and their state in this version follow.
 
 .. list-table::
@@ -342,3 +342,8 @@ core and are answered with its redraw. The others and their state in this versio
      - high
      - None yet. Only the fast_hot startup run judges a FAST power-up at 3.3 V.
      - listed under ``fast_startup`` and ``crossings``
+   * - G15
+     - In FAST a current step into PG overshoots PG's new level well past 25 % at every corner.
+     - high
+     - None yet; the response rings out, stable but underdamped.
+     - listed under ``loop_stability``; the step bench is not built
