@@ -70,9 +70,9 @@ Two commands do all the set-up and work on a fresh machine:
 
 Both install the Python packages they use, with pinned versions (numpy, scipy, matplotlib, pytest, spicelib, klayout). CI runs `bash .ci/run`, which checks for the tools and calls `make check`.
 
-`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-26 at commit 7570206, `make typical` took 2 minutes 18 seconds and 17.1 core-minutes of CPU (`/usr/bin/time`, user plus system) on an otherwise idle 8-core machine and exited 0.
+`make typical` runs its three benches side by side and exits 1 while a row it prints is missed. Every point of the tc sweep is a power-up of its own, run side by side, one ngspice run a core, and each point powers up at a coarse charge tolerance and is judged on a tight run from that state (`doc/notes/tolerances.rst`). In a clean clone with an empty HOME on 2026-12-26 at commit 8e2d9f2, `make typical` took 2 minutes 5 seconds and 15.8 core-minutes of CPU (`/usr/bin/time`, user plus system) on an otherwise idle 8-core machine and exited 0.
 
-CI is long, because every transient row runs whole at slow_cold, where every branch current is a sixth of typical. Each tight sleep run of 300 ms there costs about 10 to 15 minutes of one core, and the tc, line, psrr, mode and brownout benches need about twenty of them. Every step also pays about two and a half times for the 216 separate npn13G2 instances of Q1 and Q2, which the samples row needs, because the sign-off gives samples and corner runs the same cells (`doc/notes/transient-cost.rst`). The whole `bash .ci/run` in a clean clone with an empty HOME at commit 3590a67 took 59 minutes 26 seconds on an otherwise idle 8-core machine and ended `SIGNOFF OPEN` with the planted fault caught. The same run at commit 99dafab took 88 minutes 34 seconds and 556 core-minutes of CPU (`/usr/bin/time`, user plus system), more than twice the 240 core-minutes of a 2-core machine in 120 minutes, and ended `SIGNOFF OPEN` with the planted fault caught, but the slow_cold psrr bench reached its 50-minute limit there and gave no figure (`ci_time` in `signoff/pending`). The sign-off starts its benches in the order of its rows, so the slow_cold psrr and brownout benches, the last to start, set that time.
+CI is long, because every transient row runs whole at slow_cold, where every branch current is a sixth of typical. Each tight sleep run of 300 ms there costs about 10 to 15 minutes of one core, and the tc, line, psrr, mode and brownout benches need about twenty of them. Every step also pays about two and a half times for the 216 separate npn13G2 instances of Q1 and Q2, which the samples row needs, because the sign-off gives samples and corner runs the same cells (`doc/notes/transient-cost.rst`). The whole `bash .ci/run` in a clean clone with an empty HOME at commit 3590a67 took 59 minutes 26 seconds on an otherwise idle 8-core machine and ended `SIGNOFF OPEN` with the planted fault caught. The same run at commit 99dafab took 88 minutes 34 seconds and 556 core-minutes of CPU (`/usr/bin/time`, user plus system), more than twice the 240 core-minutes of a 2-core machine in 120 minutes, and ended `SIGNOFF OPEN` with the planted fault caught, but the slow_cold psrr bench reached its 50-minute limit there and gave no figure. The same run at commit 8e2d9f2 took 64 minutes 45 seconds and 393 core-minutes, still above the 240, ended `SIGNOFF OPEN` with the planted fault caught, and the slow_cold psrr bench gave its figure (`ci_time` in `signoff/pending`). The sign-off starts its benches in the order of its rows, so the slow_cold psrr and brownout benches, the last to start, set that time.
 
 ## Layout of the project
 
